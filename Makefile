@@ -1,0 +1,47 @@
+# anise-downmix build: schematics, netlists, the typical chain run and the checks
+
+CELLS := lna mixer bias ifbuf
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+PYTHON ?= python3
+
+.PHONY: all netlists schematics chain check test signoff pending plots clean
+
+all: netlists chain
+
+schematics: $(CELLS:%=xschem/%.sch)
+
+xschem/%.sch: xschem/%.cir xschem/draw_schematic.py
+	$(PYTHON) xschem/draw_schematic.py $<
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/netlist.sh
+	bash xschem/netlist.sh $* build/xschem
+
+chain: netlists
+	signoff sim signoff/anise.toml chain --corner tt
+
+check: netlists test signoff pending
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration, whole; the wall time goes into the log
+signoff: netlists
+	@for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  start=$$(date +%s); \
+	  signoff run $$config || exit 1; \
+	  echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
+	done
+
+pending:
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+plots: netlists
+	$(PYTHON) doc/plots.py
+
+clean:
+	rm -rf build

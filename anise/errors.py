@@ -1,0 +1,5 @@
+"""Error raised by every measurement in the package."""
+
+
+class MeasurementError(Exception):
+    """A figure could not be measured from the data given."""

@@ -1,0 +1,53 @@
+# Design failure notes
+
+Each note gives what failed, why, and what was changed. Figures are from scratch runs of the schematic at tt (1.2 V, 27 C) unless the note says otherwise.
+
+## The RF pair's plateau sits near 1.1 V, not 0.8 V
+
+The plan put vb_rf near 0.8 V with gm/I near 5.5 /V. A DC sweep of one sg13_lv_nmos device (L = 0.13 um, Vds = 0.45 V) shows that gm keeps rising up to about 1.1 V at tt and 1.2 V at ss_cold, and that gm/I on the plateau is only about 3 /V. At 0.8 V the device sits where dgm/dVgs is largest, which is the opposite of what the mixer needs. We now bias the pair at about 1.0 V, where gm is 95 to 98% of its peak, and accept the larger Vdsat (0.41 V at 1.0 V) that comes with it. The plateau bench prints gm over its peak at vb_rf at every corner.
+
+## The first bleeder could not carry its share
+
+The first mixer used 24 um / 0.26 um PMOS bleeders for about 1.85 mA. With vb_bleed at 0.35 V they carried only 0.78 mA, so the switches took the rest and the common node fell to 0.27 V, which put the RF pair in triode. The bleeders are now 128 um / 0.2 um, for 3.9 mA at a Vsg near 0.8 V.
+
+## Mixer gain of 4 dB with a 10 um RF pair
+
+A 10 um pair at 2.1 mA gave a degenerated Gm near 4 mS and a mixer gain of 4.0 dB, for a chain gain of 17.95 dB at tt. The RF pair is now 20 um at about 4.4 mA each, and the switch current was cut to about 0.5 mA a pair so that a 600 ohm load still drops only 0.3 V. The mixer now gives 8.2 dB and the chain 22.0 dB at tt with ideal bias lines.
+
+## RF pair in triode at the LO crossings
+
+With 10 um switches and vb_lo at 1.05 V, the common node dropped to 0.37 V at each LO crossing, 0.03 V below the RF device's Vdsat. Wider switches (20 um) lower their Vgs, and vb_lo was raised toward vdd, which brought the least margin to 0.14 V at tt. The headroom bench measures it at every corner.
+
+## Sinks too weak at 10 um / 0.5 um
+
+The follower sinks carried 0.29 mA with 0.58 V on their gates. They are now 20 um / 0.3 um.
+
+## An RF replica fed by the constant-gm current cannot stay on the plateau at 1.08 V
+
+A DC sweep of the 20 um RF device (Vds 0.45 V) at each corner gives the current where gm first reaches 90% of its peak: 3.4 mA at tt, 2.6 mA at ss_hot, 3.5 mA at ss_cold and 4.0 mA at ff_cold, at 0.91, 0.905, 0.985 and 0.90 V. At 1.08 V a replica fed from vdd with 0.1 V across its feed can reach only 0.98 V, so at ss_hot the replica may carry at most 3.3 mA (scaled), while tt needs 3.4 mA. A current that rises with temperature (constant gm in strong or weak inversion) therefore fails one end, and a current of Vgs/R rises at ss with low resistors and cannot be stacked in 1.08 V at ss_cold. Attempts, each simulated on the bias cell alone at seven corners:
+
+1. RF-type diode at a weak-inversion beta multiplier's current with a resistor in series: vb_rf rose from 0.77 V at tt to 0.82 V at ss_hot; far below the plateau and with the wrong tempco.
+2. The same with a resistor divider across the diode (a Vgs multiplier) and 25 uA: the divider took the whole feed at ss_cold, so the diode stopped setting the level.
+3. Twice the feed (50 uA), a 40 um RF-type diode, divider 75/85 and 15.9 um of rppd in series: vb_rf = I*R2 + (1 + RA/RB)*Vgs, resistor ratios only. This is the design: 0.958 V at tt, 0.948 V at ss_hot, 0.995 V at ss_cold, 0.909 V at ff_cold, 0.954 V with bcs resistors at ss_hot (headroom runs). gm sits at 92 to 95% of its peak at every corner, but at ss_cold the feed is left 0.085 V, under the 0.1 V row: there the plateau needs 0.985 V and the supply allows 0.98 V, so one of the two rows has to give by a few millivolts. The replica_feed row stays on the pending list with this figure.
+
+## The beta multiplier started without its start-up device
+
+With the start-up device's gate tied to its source, the supply ramp still started the bias loop at tt: the PMOS gate line was pulled toward ground by the NMOS drain junction and the mirror outputs' gate-drain capacitance, and in weak inversion the loop's gain at low current is the width ratio, 8. The PMOS gate line now has 4 pF of cap_cmim to vdd and the NMOS gate line 2 pF to vss, which also keeps supply ripple off the mirrors. At tt the loop still starts on leakage within the ramp; at ss_cold, with far less leakage, it does not, and the startup bench there reports the fault.
+
+## The bias cell's operating point alone was wrong
+
+An .op of the bias cell by itself converged to a state with the follower replica's source at -5 V. A transient from 0 V with a supply ramp gives the right state, and the benches of the whole front end converge to the same state as that transient (checked at tt against the first sample of the headroom run). Bias figures are taken from transients.
+
+## The RF pair had no margin at the slow corners
+
+The headroom run at 1.08 V gave the least RF-pair Vds - Vdsat over an LO period as 0.028 V at ss_hot and 0.018 V at ss_cold, against 0.1 V. The common node is vb_lo less the switch Vgs, and the switches carry more than the planned 0.45 mA a pair at the slow corners (about 0.8 mA at ss_cold), because the bleeders' Vsd (0.6 V) is lower than their replica diode's (0.78 V) and the short PMOS loses about 15% of its current to channel-length modulation. Attempts:
+
+1. 20 um switches, vb_lo 0.12 V under vdd at tt: 0.028 V (ss_hot) and 0.018 V (ss_cold).
+2. 40 um switches and vb_lo 55 mV under vdd at tt: 0.055 V at ss_cold; the switch Vds at the crossing fell to 0.16 V (row 0.15 V).
+3. The switch-current reference cut to 3/8 of a unit: 0.059 V at ss_cold, because the bleeder deficit, not the reference, sets the switch current there.
+
+vb_lo cannot come closer to vdd without the switch gates passing 1.6 V at ff_cold. The row stays on the pending list with these figures; longer bleeders (less channel-length modulation) or a bleeder replica at the common node's Vsd are the next things to try.
+
+## The LO start moves the mixer's output level
+
+When the LO starts, the mixer outputs drop by about 0.12 V in common mode (ff_cold), because the switch current is the small difference of the RF and bleeder currents and both move a little with the common node. Through the 5 pF coupling this pulled vb_sf down by 70 mV, and the follower levels read 0.25 to 0.29 V in a window 20 to 40 ns after the LO start. The headroom bench now reads its figures from 260 to 300 ns, after five time constants of the coupling, as psrr does.
