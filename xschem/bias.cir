@@ -38,14 +38,12 @@ XRLO vdd vb_lo vss rppd w=1u l=5.5u b=0 ; 1.5 kohm, 55 mV at the unit copy's 36 
 XMNL vb_lo nb vss vss sg13_lv_nmos w=20u l=1u ng=4 ; one unit, about 1.4 times the core current at this Vds
 XCLO vb_lo vdd cap_cmim w=36u l=36u ; 2 pF to vdd
 
-* vb_bleed: the RF copy's current less the switch current
-XMRC pc vb_rf vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ; RF copy, 1/8.65 of the RF device by width and edge
-XMPC pc pc vdd vdd sg13_lv_pmos w=100u l=0.2u ng=20 ; wide, so the copy's drain sits near the common node level
-XMPO bq pc vdd vdd sg13_lv_pmos w=25u l=0.2u ng=5 ; a quarter of the copy's current
-XMNS bq nb vss vss sg13_lv_nmos w=7.5u l=1u ng=1 ; 3/8 unit: with the bleeders' lower Vsd (channel-length modulation) the switches get about 0.45 mA a pair at tt
-XMQD bq bq vss vss sg13_lv_nmos w=5u l=1u ng=1 ; carries the difference
-XMQO vb_bleed bq vss vss sg13_lv_nmos w=5u l=1u ng=1 ; mirrors it into the bleeder diode
-XMBD vb_bleed vb_bleed vdd vdd sg13_lv_pmos w=3.7u l=0.2u ng=1 ; 1/34.6 of a bleeder
+* vb_bleed: a bleeder replica and an RF copy on one drain node, bd, held near the common node's level
+XMRC bd vb_rf vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ; RF copy, 1/8.65 of the RF device by width and edge
+XMBD bd vb_bleed vdd vdd sg13_lv_pmos w=14.8u l=0.2u ng=2 ; bleeder replica, 1/8.65 of a bleeder
+XRLS bd vb_bleed vss rppd w=1u l=24u b=0 ; 6.3 kohm: its drop puts bd about where the common node sits
+XMLS vb_bleed nb vss vss sg13_lv_nmos w=20u l=1u ng=4 ; one unit, the level-shift current
+XMPS bd pb vdd vdd sg13_lv_pmos w=60u l=1u ng=12 ; 3 units: the level-shift current plus the switch current over 8.65 (about 0.5 mA a pair at tt)
 XCBL vb_bleed vdd cap_cmim w=36u l=36u ; 2 pF to vdd
 
 * vb_sink: diode at the sink's density

@@ -30,6 +30,8 @@ A DC sweep of the 20 um RF device (Vds 0.45 V) at each corner gives the current 
 2. The same with a resistor divider across the diode (a Vgs multiplier) and 25 uA: the divider took the whole feed at ss_cold, so the diode stopped setting the level.
 3. Twice the feed (50 uA), a 40 um RF-type diode, divider 75/85 and 15.9 um of rppd in series: vb_rf = I*R2 + (1 + RA/RB)*Vgs, resistor ratios only. This is the design: 0.958 V at tt, 0.948 V at ss_hot, 0.995 V at ss_cold, 0.909 V at ff_cold, 0.954 V with bcs resistors at ss_hot (headroom runs). gm sits at 92 to 95% of its peak at every corner, but at ss_cold the feed is left 0.085 V, under the 0.1 V row: there the plateau needs 0.985 V and the supply allows 0.98 V, so one of the two rows has to give by a few millivolts. The replica_feed row stays on the pending list with this figure.
 
+A fourth try lowered the Vgs multiplier (RA 50 to 60 um instead of 75 um) and raised the PTAT part, which narrows the spread between ss_cold and ff_cold from 0.086 V to about 0.08 V (bias cell alone, transient from 0 V). It does not open the window: with ss_cold at 0.965 V (feed 0.115 V) ff_cold fell to 0.885 V, below its plateau, so the design keeps the first set.
+
 ## The beta multiplier started without its start-up device
 
 With the start-up device's gate tied to its source, the supply ramp still started the bias loop at tt: the PMOS gate line was pulled toward ground by the NMOS drain junction and the mirror outputs' gate-drain capacitance, and in weak inversion the loop's gain at low current is the width ratio, 8. The PMOS gate line now has 4 pF of cap_cmim to vdd and the NMOS gate line 2 pF to vss, which also keeps supply ripple off the mirrors. At tt the loop still starts on leakage within the ramp; at ss_cold, with far less leakage, it does not, and the startup bench there reports the fault.
@@ -38,7 +40,7 @@ With the start-up device's gate tied to its source, the supply ramp still starte
 
 An .op of the bias cell by itself converged to a state with the follower replica's source at -5 V. A transient from 0 V with a supply ramp gives the right state, and the benches of the whole front end converge to the same state as that transient (checked at tt against the first sample of the headroom run). Bias figures are taken from transients.
 
-## The RF pair had no margin at the slow corners
+## The RF pair had no margin at the slow corners (fixed)
 
 The headroom run at 1.08 V gave the least RF-pair Vds - Vdsat over an LO period as 0.028 V at ss_hot and 0.018 V at ss_cold, against 0.1 V. The common node is vb_lo less the switch Vgs, and the switches carry more than the planned 0.45 mA a pair at the slow corners (about 0.8 mA at ss_cold), because the bleeders' Vsd (0.6 V) is lower than their replica diode's (0.78 V) and the short PMOS loses about 15% of its current to channel-length modulation. Attempts:
 
@@ -46,7 +48,10 @@ The headroom run at 1.08 V gave the least RF-pair Vds - Vdsat over an LO period 
 2. 40 um switches and vb_lo 55 mV under vdd at tt: 0.055 V at ss_cold; the switch Vds at the crossing fell to 0.16 V (row 0.15 V).
 3. The switch-current reference cut to 3/8 of a unit: 0.059 V at ss_cold, because the bleeder deficit, not the reference, sets the switch current there.
 
-vb_lo cannot come closer to vdd without the switch gates passing 1.6 V at ff_cold. The row stays on the pending list with these figures; longer bleeders (less channel-length modulation) or a bleeder replica at the common node's Vsd are the next things to try.
+The diagnosis came from operating points of the whole front end at ss_cold, ff_cold and tt: the error was spread over the mirror chain that carried the copy's current to the bleeder diode (a PMOS 4:1 mirror losing or gaining 5 to 13% to channel-length modulation as vdd moved, an NMOS mirror near triode at 0.29 V), and over the bleeder diode's higher Vsd. Two more steps fixed it:
+
+4. A 2.5 kohm drop between the bleeder replica's drain and gate (its Vsd then matches the bleeders'), and a wider NMOS mirror: 0.106 V at ss_cold, but the switches then carried nothing at ff_cold (share 0.03), and a second drop resistor in the PMOS mirror broke ss_cold again (0.060 V).
+5. The mirror chain is gone. The RF copy and the bleeder replica now share one drain node, bd, which a resistor and a unit current hold about where the common node sits, and a PMOS mirror injects the level-shift current plus the switch current over 8.65 into bd. Headroom runs: least RF margin 0.244 V (tt), 0.144 V (ss_hot), 0.116 V (ss_cold), 0.403 V (ff_cold) and 0.122 V (ss_hot_rbcs); switch share 0.11 to 0.20 at every corner.
 
 ## The LO start moves the mixer's output level
 

@@ -1,0 +1,63 @@
+# anise-downmix
+
+anise-downmix is a 2.45 GHz receive front end for the 2.4 GHz ISM radio of an industrial sensor-node chip, in IHP SG13G2 with 1.2 V sg13_lv devices. It takes a differential RF signal at 2.46 GHz from a 100 ohm source, mixes it with a 2.45 GHz LO and delivers a differential 10 MHz IF into 1 pF in parallel with 10 kohm a side. Its four blocks are an inductively degenerated cascode LNA, a double-balanced active mixer whose RF pair is biased on the plateau of its transconductance, a beta-multiplier bias generator with start-up, and a source-follower IF buffer. It runs from 1.08 to 1.32 V over -40 to 125 C, untrimmed.
+
+```
+ rf_p --Lg--+                         lo_p  lo_n
+ rf_n --Lg--+                           |     |
+            v                           v     v
+        +--------+ lna_p/n  +--------------------+ mix_p/n +--------+
+        |  lna   |--------->|       mixer        |-------->| ifbuf  |--> if_p, if_n
+        +--------+          +--------------------+         +--------+   (1 pF || 10 kohm)
+          |    |              |      |    |                  |   |
+         Ls  vb_lna,vb_cas  Lm  vb_rf vb_lo vb_bleed      vb_sf vb_sink
+                               \____________|________________/
+                                      +---------+
+                                      |  bias   |  beta multiplier, start-up, reference, replicas
+                                      +---------+
+```
+
+## Results
+
+Schematic figures (leaf cells netlisted from xschem, with junction areas and estimated wire loads; coils of Q = 10) from the whole run `signoff run signoff/anise.toml` of the commit that carries this table. Nothing here is extracted, and the model does not exist yet. Worst is the worst of the corners tt, ss_hot, ss_cold, ff_cold and the crossing ss_hot_rbcs (slow transistors, bcs resistors, 1.08 V, 125 C).
+
+RESULTS_TABLE
+
+The datasheet (doc/datasheet.md) gives every figure at every corner, and the plot of the plateau.
+
+## Changes from the reference design
+
+The reference is the design report "Analog front end (LNA and mixer) for a wireless receiver". This design keeps its architecture (inductively degenerated cascode LNA into an inductively degenerated double-balanced active mixer with its RF pair on the gm plateau) and changes the rest:
+
+- **1.2 V headroom.** The reference stacks on a larger supply. Here every stack fits 1.08 V at the slow corners: the LNA's cascode gate sits 0.15 V under vdd (rppd drop) so that M1 and the cascode share what the 90 ohm load leaves; the mixer has no tail device (the RF sources return to ground through Lm), its switch common node hangs from vb_lo, which sits 55 mV under vdd, and the switches are 40 um wide for a low Vgs; the IF followers are AC-coupled so their gates sit at vb_sf whatever the mixer's output level. The headroom bench measures each stack's margins over whole LO periods at every corner.
+- **cap_cmim in place of MOS capacitors.** Every coupling, DC-block and decoupling capacitor is the kit's MIM capacitor, which is linear and has no gate leakage or bias dependence.
+- **Self-biased generator in place of a fixed LO rail.** The reference ties the LO node to a fixed supply. Here a weak-inversion beta multiplier (current n*Vt*ln(8)/R) with a start-up device sets every line. vb_rf comes from I*R2 + (1 + RA/RB)*Vgs of an RF-type device, which depends on resistor ratios only, so the RF pair stays on its plateau when resistors and transistors move apart (the crossing ss_hot_rbcs).
+- **Resistive LNA load.** A 90 ohm rppd load instead of a tuned tank: the match fixes the LNA's transconductance, so a tank would give more gain than the mixer's linearity can take. The resistive load gives about 16 dB, flat over band and corners, with no coil.
+- **Bleeders.** PMOS bleeders supply most of each RF device's current at the switch common node, so the mixer gain comes from I_RF * R_L with 580 ohm loads and only about 0.5 mA a pair in the switches. The bias block gives the bleeders the RF copy's current less a switch current it sets itself, through a bleeder replica and an RF copy that share one drain node held at the common node's level.
+- **AC-coupled followers.** The IF buffer is a pair of NMOS followers in isolated p-wells (body tied to source), coupled through 5 pF and 10 kohm, whose gates sit at vb_sf from a follower replica over rhigh; each output rests near 0.35 V with a 0.6 mA sink under it.
+
+## Building and checking
+
+Tools the project needs: ngspice 45, xschem with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, GNU make, and **signoff**, the sign-off command installed on this machine (`signoff help`). signoff judges what the project built against the locked limits; its last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+- `make` types the leaf cells out as xschem schematics (from `xschem/*.cir`, by `xschem/draw_schematic.py`; the schematics and symbols in `xschem/` are generated and committed), netlists them with xschem, and runs the chain at the typical corner, printing its figures.
+- `make check` runs the tests (`python3 -m pytest tests`) and `signoff run` on every configuration in `signoff/`, printing each run's wall time, then prints `signoff/pending`.
+- `make plots` redraws `doc/plateau.png` from fresh plateau runs; `python3 doc/datasheet.py` rewrites `doc/datasheet.md` from the last whole run's report.
+
+`.ci/run` installs what these use and calls `make check`.
+
+## Open items
+
+`signoff/pending` lists every row not met, with its figure and reason, and every part of the specification not built yet (the Verilog-A model and its rows, the chain noise estimate, the drawn LNA and mixer, and the plateau and layout faults). `doc/design_review.rst` holds the review table, and `doc/failures.md` the design failures met so far, each with its cause and fix.
+
+## Layout of the project
+
+| folder | holds |
+| --- | --- |
+| xschem/ | leaf-cell sources (`*.cir`), the generated schematics and symbols, the netlisting script |
+| spice/ | frontend and coil subcircuits |
+| benches/ | ngspice decks and their Python post scripts |
+| anise/ | Python measurement code (numpy), tested under tests/ |
+| signoff/ | the configuration, the copied locked limits, the pending list |
+| tests/ | unit tests, their inputs (tests/cases/) and the planted fault (tests/faults/) |
+| doc/ | datasheet, review table, design failure notes, plots and their generators |
