@@ -10,6 +10,7 @@ XMP1 tail vb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=4
 
 XRL1 vdd out_p vss rppd w=2u l=4u b=0 ; 270 ohm load
 XRL2 vdd out_n vsub rppd w=1u l=2u
+XRH1 tail vss vss rhigh w=0.5u l=2.5u b=0 ; high-ohmic poly
 XCC1 in_p g_p cap_cmim w=18u l=18u ; 0.5 pF coupling
 XCW1 out_p vss cparasitic c=20f ; estimated wire load
 XCW2 out_n vss cparasitic
