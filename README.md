@@ -19,9 +19,33 @@ anise-downmix is a 2.45 GHz receive front end for the 2.4 GHz ISM radio of an in
 
 ## Results
 
-Schematic figures (leaf cells netlisted from xschem, with junction areas and estimated wire loads; coils of Q = 10) from the whole run `signoff run signoff/anise.toml` of the commit that carries this table. Nothing here is extracted, and the model does not exist yet. Worst is the worst of the corners tt, ss_hot, ss_cold, ff_cold and the crossing ss_hot_rbcs (slow transistors, bcs resistors, 1.08 V, 125 C).
+Schematic figures from the whole run `signoff run signoff/anise.toml` that `.ci/run` made on a clean clone of this circuit: leaf cells netlisted from xschem, junction areas computed by the kit's sg13_lv models from width and fingers, estimated wire loads as cparasitic, coils of Q = 10. Nothing here is extracted, and the model does not exist yet, so iip3 and model_agreement are not measured. Worst is the worst of the corners tt, ss_hot, ss_cold, ff_cold and the crossing ss_hot_rbcs (slow transistors, bcs resistors, 1.08 V, 125 C); supply_rejection takes 8 mismatch samples at each of its four corners. Rows from conv_gain_tt to nf_dsb are the specification's; the rest are the project's own. replica_feed is missed and on the pending list.
 
-RESULTS_TABLE
+<!-- results: written by doc/datasheet.py from the last whole signoff run -->
+| row | limit | worst | where | status |
+| --- | --- | --- | --- | --- |
+| conv_gain_tt | at least 18 dB | 22.405 dB | tt | met on the schematic |
+| conv_gain | at least 18 dB | 18.479 dB | ss_hot_rbcs | met on the schematic |
+| s11 | at most -7 dB | -10.836 dB | ff_cold | met on the schematic |
+| nf_lna | at most 5 dB | 2.9498 dB | ss_hot | met on the schematic |
+| supply_rejection | at least 30 dB | 50.28 dB | tt sample 2 | met on the schematic |
+| power | at most 24 mW | 17.863 mW | tt | met on the schematic |
+| startup_current | at least 5 mA | 10.649 mA | ss_cold | met on the schematic |
+| startup_time | at most 10 us | 4.1184 us | ss_cold | met on the schematic |
+| iip3 | at least -18 dBm | not measured | - | not measured |
+| model_agreement | at most 1 dB | not measured | - | not measured |
+| nf_dsb | at most 9 dB | not measured | - | not measured (stretch) |
+| rf_vds_margin | at least 0.1 V | 0.11596 V | ss_cold | met on the schematic |
+| switch_vds | at least 0.15 V | 0.2104 V | ss_hot | met on the schematic |
+| bleeder_vsd | at least 0.25 V | 0.38505 V | ff_cold | met on the schematic |
+| switch_share | at most 0.25 | 0.1977 | ss_hot_rbcs | met on the schematic |
+| lna_cascode_vds | at least 0.3 V | 0.5339 V | ff_cold | met on the schematic |
+| lna_input_vds | at least 0.25 V | 0.31561 V | ss_hot_rbcs | met on the schematic |
+| follower_low | at least 0.3 V | 0.31533 V | ss_hot_rbcs | met on the schematic |
+| follower_high | at most 0.45 V | 0.40256 V | tt | met on the schematic |
+| replica_feed | at least 0.1 V | 0.085155 V | ss_cold | missed on the schematic |
+| plateau_gm | at least 0.9 | 0.91789 | ss_cold | met on the schematic |
+<!-- end of results -->
 
 The datasheet (doc/datasheet.md) gives every figure at every corner, and the plot of the plateau.
 
@@ -42,7 +66,7 @@ Tools the project needs: ngspice 45, xschem with the IHP SG13G2 kit under `$PDK_
 
 - `make` types the leaf cells out as xschem schematics (from `xschem/*.cir`, by `xschem/draw_schematic.py`; the schematics and symbols in `xschem/` are generated and committed), netlists them with xschem, and runs the chain at the typical corner, printing its figures.
 - `make check` runs the tests (`python3 -m pytest tests`) and `signoff run` on every configuration in `signoff/`, printing each run's wall time, then prints `signoff/pending`.
-- `make plots` redraws `doc/plateau.png` from fresh plateau runs; `python3 doc/datasheet.py` rewrites `doc/datasheet.md` from the last whole run's report.
+- `make plots` redraws `doc/plateau.png` from fresh plateau runs; `python3 doc/datasheet.py` rewrites `doc/datasheet.md` and the table above from the last whole run (build/signoff/anise).
 
 `.ci/run` installs what these use and calls `make check`.
 
