@@ -53,10 +53,10 @@ The datasheet (doc/datasheet.md) gives every figure at every corner, and the plo
 
 The reference is the design report "Analog front end (LNA and mixer) for a wireless receiver". This design keeps its architecture (inductively degenerated cascode LNA into an inductively degenerated double-balanced active mixer with its RF pair on the gm plateau) and changes the rest:
 
-- **1.2 V headroom.** The reference stacks on a larger supply. Here every stack fits 1.08 V at the slow corners: the LNA's cascode gate sits 0.15 V under vdd (rppd drop) so that M1 and the cascode share what the 90 ohm load leaves; the mixer has no tail device (the RF sources return to ground through Lm), its switch common node hangs from vb_lo, which sits 55 mV under vdd, and the switches are 40 um wide for a low Vgs; the IF followers are AC-coupled so their gates sit at vb_sf whatever the mixer's output level. The headroom bench measures each stack's margins over whole LO periods at every corner.
-- **cap_cmim in place of MOS capacitors.** Every coupling, DC-block and decoupling capacitor is the kit's MIM capacitor, which is linear and has no gate leakage or bias dependence.
-- **Self-biased generator in place of a fixed LO rail.** The reference ties the LO node to a fixed supply. Here a weak-inversion beta multiplier (current n*Vt*ln(8)/R) with a start-up device sets every line. vb_rf comes from I*R2 + (1 + RA/RB)*Vgs of an RF-type device, which depends on resistor ratios only, so the RF pair stays on its plateau when resistors and transistors move apart (the crossing ss_hot_rbcs).
-- **Resistive LNA load.** A 90 ohm rppd load instead of a tuned tank: the match fixes the LNA's transconductance, so a tank would give more gain than the mixer's linearity can take. The resistive load gives about 16 dB, flat over band and corners, with no coil.
+- **1.2 V headroom.** The sg13_lv devices run from 1.08 to 1.32 V, so every stack fits 1.08 V at the slow corners: the LNA's cascode gate sits 0.15 V under vdd (rppd drop) so that M1 and the cascode share what the 90 ohm load leaves; the mixer has no tail device (the RF sources return to ground through Lm), its switch common node hangs from vb_lo, which sits 55 mV under vdd, and the switches are 40 um wide for a low Vgs; the IF followers are AC-coupled so their gates sit at vb_sf whatever the mixer's output level. The headroom bench measures each stack's margins over whole LO periods at every corner.
+- **cap_cmim in place of MOS capacitors.** The reference used four PMOS capacitors of about 400 pF each (its section 1, specifications table). Here every coupling, DC-block and decoupling capacitor is the kit's MIM capacitor, which is linear and has no gate leakage or bias dependence, and the largest is 5 pF.
+- **Self-biased generator in place of a fixed LO rail.** The reference attaches its LO node to a 1 V supply (its section 4.3.1, designing the double-balanced mixer). Here a weak-inversion beta multiplier (current n*Vt*ln(8)/R) with a start-up device sets every line. vb_rf comes from I*R2 + (1 + RA/RB)*Vgs of an RF-type device, which depends on resistor ratios only, so the RF pair stays on its plateau when resistors and transistors move apart (the crossing ss_hot_rbcs).
+- **Resistive LNA load.** A 90 ohm rppd load instead of the reference's spiral-inductor loads, which gave 32.9 dB of peak gain and an IIP3 of -28 dBm (its section 1, specifications table): the match fixes the LNA's transconductance, so a tuned load gives more gain than the mixer's linearity can take. The resistive load gives about 16 dB, flat over band and corners, with no coil.
 - **Bleeders.** PMOS bleeders supply most of each RF device's current at the switch common node, so the mixer gain comes from I_RF * R_L with 580 ohm loads and only about 0.5 mA a pair in the switches. The bias block gives the bleeders the RF copy's current less a switch current it sets itself, through a bleeder replica and an RF copy that share one drain node held at the common node's level.
 - **AC-coupled followers.** The IF buffer is a pair of NMOS followers in isolated p-wells (body tied to source), coupled through 5 pF and 10 kohm, whose gates sit at vb_sf from a follower replica over rhigh; each output rests near 0.35 V with a 0.6 mA sink under it.
 
@@ -72,7 +72,7 @@ Tools the project needs: ngspice 45, xschem with the IHP SG13G2 kit under `$PDK_
 
 ## Open items
 
-`signoff/pending` lists every row not met, with its figure and reason, and every part of the specification not built yet (the Verilog-A model and its rows, the chain noise estimate, the drawn LNA and mixer, and the plateau and layout faults). `doc/design_review.rst` holds the review table, and `doc/failures.md` the design failures met so far, each with its cause and fix.
+`signoff/pending` lists every row not met, with its figure and reason, and every part of the specification not built yet (the Verilog-A model and its rows, the chain noise estimate, the drawn LNA and mixer, and the plateau and layout faults). `doc/design_review.rst` holds the review table, `doc/failures.md` the design failures met so far, each with its cause and fix, and `doc/recorded_runs.md` the runs made once outside CI.
 
 ## Layout of the project
 
