@@ -39,7 +39,7 @@ def rows():
             limit = f"at most {spec['max']:g}"
         else:
             fail(f"row {spec['name']} has no bound")
-        found.append((spec["name"], limit, spec.get("unit", ""), spec.get("stretch", False)))
+        found.append((spec["name"], limit, spec.get("unit", "")))
     return found
 
 
@@ -56,13 +56,13 @@ def values():
     return table
 
 
-def worst_table():
+def worst_table(specs):
     """The run's own table of worst figures, row name to (worst, where, status)."""
     path = RUN / "spec/table.md"
     if not path.is_file():
         fail(f"{path} is missing")
     lines = [line for line in path.read_text().splitlines() if line.startswith("|")][2:]
-    names = [name for name, *_ in rows()]
+    names = [name for name, _, _ in specs]
     if len(lines) != len(names):
         fail(f"{path} has {len(lines)} rows, the configuration {len(names)}")
     worst = {}
@@ -86,18 +86,18 @@ def printed(bench, corner):
     return figures
 
 
-def results_table(worst):
+def results_table(specs, worst):
     lines = ["| row | limit | worst | where | status |", "| --- | --- | --- | --- | --- |"]
-    for name, limit, unit, stretch in rows():
+    for name, limit, unit in specs:
         value, where, status = worst[name]
         value = f"{value} {unit}".strip() if value else "not measured"
         lines.append(f"| {name} | {limit} {unit}".rstrip() + f" | {value} | {where or '-'} | {status} |")
     return "\n".join(lines)
 
 
-def corner_table(table):
+def corner_table(specs, table):
     lines = ["| row | unit | " + " | ".join(CORNERS) + " |", "| --- | --- |" + " --- |" * len(CORNERS)]
-    for name, _, unit, _ in rows():
+    for name, _, unit in specs:
         entries = table.get(name, [])
         cells = []
         for corner in CORNERS:
@@ -127,9 +127,9 @@ def bench_tables():
 
 
 def main():
+    specs = rows()
     table = values()
-    worst = worst_table()
-    summary = results_table(worst)
+    summary = results_table(specs, worst_table(specs))
 
     readme = ROOT / "README.md"
     text = readme.read_text()
@@ -151,7 +151,7 @@ at each of its four corners.
 
 ## Rows at every corner
 
-{corner_table(table)}
+{corner_table(specs, table)}
 
 ## Figures that the benches print
 
