@@ -68,7 +68,7 @@ that is still open is on ``signoff/pending``.
      - psrr and the extracted runs would take far longer than the CI budget.
      - high
      - Chain run 250 ns, psrr 400 ns (300 ns settling, see S1), one whole signoff run timed in CI.
-     - the wall time of the whole signoff run is printed in the CI log (139 s in the last .ci/run on a clean clone);
+     - the wall time of the whole signoff run is printed in the CI log (139 s and 147 s in two .ci/run runs on clean clones of main);
        the 250 ns chain run is within 0.016 dB of a 1 us run at tt and ss_hot (recorded run)
    * - R8
      - The IIP3 table gave the mixer's share as -11 dBm instead of -13.5 dBm.
