@@ -7,7 +7,7 @@ XBIAS vdd 0 vb_lna vb_cas vb_rf vb_lo vb_bleed vb_sf vb_sink bias
 * a copy of the mixer's RF device and its coil, drain at the common node's level
 VGATE gate 0 0.9
 VDRAIN drain 0 0.45
-XMRF drain gate source 0 sg13_lv_nmos w=20u l=0.13u ng=4
+XMRF drain gate source 0 sg13_lv_nmos w=20u l=0.13u ng=12
 XLM source 0 coil l=1.5n
 
 .dc vgate 0.5 1.3 5m

@@ -19,8 +19,8 @@ XMSU pb su vss vss sg13_lv_nmos w=1u l=1u ; start-up injector
 XMPR vb_rf pb vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; two units, weak inversion so that 0.1 V feeds it
 XRA vb_rf rg vss rppd w=0.5u l=75u b=0 ; with RB scales the Vgs for a small negative tempco
 XRB rg rs vss rppd w=0.5u l=85u b=0 ; 44 kohm, takes under a fifth of the feed
-XMRD vb_rf rg rs vss sg13_lv_nmos w=40u l=0.13u ng=8 ; RF-type device, 5 um fingers as in the mixer
-XR2 rs vss vss rppd w=1u l=15.9u b=0 ; PTAT part, about 0.22 V at tt
+XMRD vb_rf rg rs vss sg13_lv_nmos w=40u l=0.13u ng=24 ; RF-type device, 1.67 um fingers as in the mixer
+XR2 rs vss vss rppd w=1u l=23u b=0 ; PTAT part, puts vb_rf about 0.07 V under the gm peak at tt
 XCRF vb_rf vss cap_cmim w=36u l=36u ; 2 pF decoupling
 
 * vb_lna: replica of one M1 finger
@@ -34,21 +34,21 @@ XMNC vb_cas nb vss vss sg13_lv_nmos w=20u l=1u ng=4 ; one unit, about 1.4 times 
 XCCS vb_cas vdd cap_cmim w=36u l=36u ; 2 pF to vdd, the line follows vdd
 
 * vb_lo: rppd drop from vdd, just under vdd so the common node has room
-XRLO vdd vb_lo vss rppd w=1u l=5.5u b=0 ; 1.5 kohm, 55 mV at the unit copy's 36 uA
+XRLO vdd vb_lo vss rppd w=1u l=7.7u b=0 ; 2.1 kohm, about 75 mV at the unit copy's 36 uA
 XMNL vb_lo nb vss vss sg13_lv_nmos w=20u l=1u ng=4 ; one unit, about 1.4 times the core current at this Vds
 XCLO vb_lo vdd cap_cmim w=36u l=36u ; 2 pF to vdd
 
 * vb_bleed: a bleeder replica and an RF copy on one drain node, bd, held near the common node's level
-XMRC bd vb_rf vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ; RF copy, 1/8.65 of the RF device by width and edge
-XMBD bd vb_bleed vdd vdd sg13_lv_pmos w=14.8u l=0.2u ng=2 ; bleeder replica, 1/8.65 of a bleeder
+XMRC bd vb_rf vss vss sg13_lv_nmos w=5u l=0.13u ng=3 ; RF copy, 1/4 of the RF device with its finger width
+XMBD bd vb_bleed vdd vdd sg13_lv_pmos w=48u l=0.2u ng=6 ; bleeder replica, 1/4 of a bleeder with its finger width
 XRLS bd vb_bleed vss rppd w=1u l=24u b=0 ; 6.3 kohm: its drop puts bd about where the common node sits
 XMLS vb_bleed nb vss vss sg13_lv_nmos w=20u l=1u ng=4 ; one unit, the level-shift current
-XMPS bd pb vdd vdd sg13_lv_pmos w=60u l=1u ng=12 ; 3 units: the level-shift current plus the switch current over 8.65 (about 0.5 mA a pair at tt)
+XMPS bd pb vdd vdd sg13_lv_pmos w=75u l=1u ng=15 ; 3.75 units: the level-shift unit plus the switch current over 4 (about 0.4 mA a pair at tt)
 XCBL vb_bleed vdd cap_cmim w=36u l=36u ; 2 pF to vdd
 
 * vb_sink: diode at the sink's density
 XMPK vb_sink pb vdd vdd sg13_lv_pmos w=60u l=1u ng=12 ; three units, 75 uA
-XMKD vb_sink vb_sink vss vss sg13_lv_nmos w=2.5u l=0.3u ng=1 ; 1/8 of a sink
+XMKD vb_sink vb_sink vss vss sg13_lv_nmos w=7.5u l=0.5u ng=1 ; 1/8 of a sink
 XCSK vb_sink vss cap_cmim w=26u l=26u ; 1 pF decoupling
 
 * vb_sf: follower replica over rhigh, so the IF outputs rest near 0.37 V

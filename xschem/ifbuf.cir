@@ -14,8 +14,8 @@ XIWP out_p vdd vss isolbox w=12u l=12u ; isolated p-well under the follower
 XIWN out_n vdd vss isolbox w=12u l=12u ; isolated p-well under the follower
 
 * sinks
-XMKP out_p vb_sink vss vss sg13_lv_nmos w=20u l=0.3u ng=4 ; 0.6 mA with 0.2 V across
-XMKN out_n vb_sink vss vss sg13_lv_nmos w=20u l=0.3u ng=4 ; 0.6 mA with 0.2 V across
+XMKP out_p vb_sink vss vss sg13_lv_nmos w=60u l=0.5u ng=12 ; 0.6 mA, long and wide so it stays saturated at 0.3 V
+XMKN out_n vb_sink vss vss sg13_lv_nmos w=60u l=0.5u ng=12 ; 0.6 mA, long and wide so it stays saturated at 0.3 V
 
 * estimated wire loads
 XCW1 g_p vss cparasitic c=10f ; gate route
