@@ -40,6 +40,13 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
+# LU.b and the wide-metal spacing measured by our own script on the drawn cells
+LAYOUTS := build/layout/lna.gds build/layout/mixer.gds
+
+.PHONY: rules
+rules: layout
+	$(PYTHON) layout/rules.py $(LAYOUTS)
+
 plots: netlists
 	$(PYTHON) doc/plots.py
 

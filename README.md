@@ -62,13 +62,16 @@ The reference is the design report "Analog front end (LNA and mixer) for a wirel
 
 ## Building and checking
 
-Tools the project needs: ngspice 45, xschem with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, GNU make, and **signoff**, the sign-off command installed on this machine (`signoff help`). signoff judges what the project built against the locked limits; its last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+Tools the project needs: ngspice 45, xschem with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, pytest and the klayout module, GNU make, and **signoff**, the sign-off command installed on this machine (`signoff help`). signoff judges what the project built against the locked limits; its last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 - `make` types the leaf cells out as xschem schematics (from `xschem/*.cir`, by `xschem/draw_schematic.py`; the schematics and symbols in `xschem/` are generated and committed), netlists them with xschem, and runs the chain at the typical corner, printing its figures.
 - `make check` runs the tests (`python3 -m pytest tests`) and `signoff run` on every configuration in `signoff/`, printing each run's wall time, then prints `signoff/pending`.
+- `make rules` measures LU.b and the wide-metal spacing rules (M1.e and M1.f, Mn.e and Mn.f on Metal2 to Metal5, TM2.bR) on the drawn LNA and mixer (build/layout/lna.gds and build/layout/mixer.gds) with our own script, `layout/rules.py`, which prints every violation with its place in um and exits non-zero on a violation or on a file it cannot read. This is the specification's own measurement of two rules, separate from the kit's DRC that signoff runs.
 - `make plots` redraws `doc/plateau.png` from fresh plateau runs; `python3 doc/datasheet.py` rewrites `doc/datasheet.md` and the table above from the last whole run (build/signoff/anise).
 
 `.ci/run` installs what these use and calls `make check`.
+
+The rule script reads the top cell of each file, flattened, on a 1 nm grid, with the layer numbers of the kit's DRC deck. For LU.b an N+ area is Activ outside pSD, nSD_block, NWell and PWell_block, and a substrate tie is p+ Activ (Activ and pSD) outside NWell and PWell_block that holds a contact. Every point of an N+ area must lie within 20 um of a tie, measured as a straight-line distance, so a large N+ area is flagged only on the part beyond. As in the kit's deck, an isolated p-well counts as substrate, so N+ inside one is measured against the nearest tie anywhere. For the spacing rules a line is wide where it is wider than the bound in both directions (0.3 um on Metal1, 0.39 um on Metal2 to Metal5, 10 um for the 0.6 um rule, 5 um on TopMetal2), and any shape of the same layer that faces it over a run longer than the run bound must keep the wider space. TopMetal2 under IND is never the wide line, because the kit's TM2.bR leaves coil turns out.
 
 ## Open items
 
@@ -83,5 +86,6 @@ Tools the project needs: ngspice 45, xschem with the IHP SG13G2 kit under `$PDK_
 | benches/ | ngspice decks and their Python post scripts |
 | anise/ | Python measurement code (numpy), tested under tests/ |
 | signoff/ | the configuration, the copied locked limits, the pending list |
+| layout/ | the rule script for the drawn cells |
 | tests/ | unit tests, their inputs (tests/cases/) and the planted fault (tests/faults/) |
 | doc/ | datasheet, review table, design failure notes, plots and their generators |
