@@ -18,12 +18,4 @@ XM2N out_n vb_cas d_n vss sg13_lv_nmos w=150u l=0.13u ng=15 ; half of M1, less d
 * resistive loads
 XRL1 vdd out_p vss rppd w=10u l=3.2u b=0 ; 90 ohm, flat gain and 0.18 V at 2 mA
 XRL2 vdd out_n vss rppd w=10u l=3.2u b=0 ; 90 ohm, flat gain and 0.18 V at 2 mA
-
-* estimated wire loads
-XCW1 g_p vss cparasitic c=15f ; gate and pad route
-XCW2 g_n vss cparasitic c=15f ; gate and pad route
-XCW3 out_p vss cparasitic c=20f ; route to the mixer
-XCW4 out_n vss cparasitic c=20f ; route to the mixer
-XCW5 d_p vss cparasitic c=10f ; cascode junction
-XCW6 d_n vss cparasitic c=10f ; cascode junction
 .ends
