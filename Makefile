@@ -4,8 +4,10 @@ CELLS := lna mixer bias ifbuf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
+DRAWN := lna
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists schematics chain check test signoff pending plots clean
+.PHONY: all netlists schematics layout chain check test signoff pending plots clean
 
 all: netlists chain
 
@@ -19,6 +21,15 @@ netlists: $(NETLISTS)
 build/xschem/%.spice: xschem/%.sch xschem/netlist.sh
 	bash xschem/netlist.sh $* build/xschem
 
+# drawn cores: Magic writes the GDS, then the resistors get their EXTBlock
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/mend_rppd.py
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	test -s $@
+	klayout -b -r layout/mend_rppd.py -rd gds=$@ || { rm -f $@; exit 1; }
+
 chain: netlists
 	signoff sim signoff/anise.toml chain --corner tt
 
@@ -28,7 +39,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; the wall time goes into the log
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  start=$$(date +%s); \

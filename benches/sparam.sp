@@ -1,5 +1,9 @@
 * sparam: differential input match from 2.25 to 2.65 GHz
 .include ../spice/coil.spice
+* cells that a configuration of one drawn block does not supply
+.include ../build/xschem/mixer.spice
+.include ../build/xschem/bias.spice
+.include ../build/xschem/ifbuf.spice
 .include ../spice/frontend.spice
 .include ports.spice
 
