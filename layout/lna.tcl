@@ -34,8 +34,11 @@ proc half {s side number} {
     paint_box metal2 [expr {1.02 * $s}] 49.6 [expr {1.38 * $s}] 55.0
     paint_box metal2 [expr {1.02 * $s}] 54.5 [expr {4.0 * $s}] 55.0
 
-    # input device, gate bar facing the DC block
-    set box [place sg13_lv_nmos XM1$side [expr {8.3 * $s}] $input_y w 10 {*}$gate_low nf 30]
+    # input device, gate bar facing the DC block. Via1 and Metal2 cover only
+    # the strap ends of each column (sources at the foot, drains at the head),
+    # which keeps the coupling between interleaved columns down.
+    set box [place sg13_lv_nmos XM1$side [expr {8.3 * $s}] $input_y w 10 {*}$gate_low nf 30 \
+        viadrn +30 viasrc -30]
     set centres [columns $box 30]
     set outer [expr {$s < 0 ? [lindex $box 0] : [lindex $box 2]}]
     set inner [expr {$s < 0 ? [lindex $box 2] : [lindex $box 0]}]
@@ -52,7 +55,8 @@ proc half {s side number} {
     paint_box via1 [lindex $box 0] [expr {$tie_y - 0.25}] [lindex $box 2] [expr {$tie_y + 0.25}]
 
     # cascode, sources on d_x toward the input device
-    set box [place sg13_lv_nmos XM2$side [expr {4.475 * $s}] $cascode_y w 10 {*}$gate_high nf 15]
+    set vias [expr {$s < 0 ? {viadrn +40 viasrc -40} : {viasrc +40 viadrn -40}}]
+    set box [place sg13_lv_nmos XM2$side [expr {4.475 * $s}] $cascode_y w 10 {*}$gate_high nf 15 {*}$vias]
     set centres [columns $box 15]
     set outer [expr {$s < 0 ? [lindex $box 0] : [lindex $box 2]}]
     set inner [expr {$s < 0 ? [lindex $box 2] : [lindex $box 0]}]
