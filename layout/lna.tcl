@@ -81,7 +81,7 @@ proc half {s side number} {
     paint_box metal3 [expr {3.5 * $s}] [expr {$cascode_y + 2.2}] [expr {5.5 * $s}] [expr {$load_y - 1.655}]
     strap $head_x1 $head_x2 [expr {$load_y - 2.025}] [expr {$load_y - 1.655}] {}
     paint_box via2 $head_x1 [expr {$load_y - 2.025}] $head_x2 [expr {$load_y - 1.655}]
-    set labels(out_$side) [list metal3 [expr {4.5 * $s}] [expr {$cascode_y + 5.5}]]
+    set labels(out_$side) [list metal3 [expr {7.5 * $s}] [expr {$cascode_y + 3.2}]]
 
     # upper head onto the vdd rail
     paint_box via2 $head_x1 [expr {$load_y + 1.655}] $head_x2 [expr {$load_y + 2.025}]

@@ -16,7 +16,9 @@ view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
-view.set_config("default-text-size", "1.5")
+view.set_config("text-color", "#000000")
+view.set_config("text-font", "1")
+view.set_config("default-text-size", "2")
 view.load_layout(gds, True)
 view.load_layer_props(properties)
 view.max_hier()
@@ -24,6 +26,7 @@ view.zoom_fit()
 
 # Keep the drawing layers that a reader follows; markers and fill hide them
 shown = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (36, 0), (14, 0), (128, 0)}
+shown |= {(layer, 25) for layer in (8, 10, 30, 50, 67, 126)}
 for layer in view.each_layer():
     source = (layer.source_layer, layer.source_datatype)
     layer.visible = source in shown
