@@ -62,9 +62,10 @@ The reference is the design report "Analog front end (LNA and mixer) for a wirel
 
 ## Building and checking
 
-Tools the project needs: ngspice 45, xschem with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, GNU make, and **signoff**, the sign-off command installed on this machine (`signoff help`). signoff judges what the project built against the locked limits; its last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+Tools the project needs: ngspice 45, xschem with the IHP SG13G2 kit under `$PDK_ROOT`, Magic and KLayout (with its Python module) for the drawn cores, Python 3 with numpy and pytest, GNU make, and **signoff**, the sign-off command installed on this machine (`signoff help`). signoff judges what the project built against the locked limits; its last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 - `make` types the leaf cells out as xschem schematics (from `xschem/*.cir`, by `xschem/draw_schematic.py`; the schematics and symbols in `xschem/` are generated and committed), netlists them with xschem, and runs the chain at the typical corner, printing its figures.
+- `make layout` draws the LNA core with Magic (`layout/lna.tcl`) into `build/layout/lna.gds`; `doc/layout.md` describes it.
 - `make check` runs the tests (`python3 -m pytest tests`) and `signoff run` on every configuration in `signoff/`, printing each run's wall time, then prints `signoff/pending`.
 - `make plots` redraws `doc/plateau.png` from fresh plateau runs; `python3 doc/datasheet.py` rewrites `doc/datasheet.md` and the table above from the last whole run (build/signoff/anise).
 
@@ -72,7 +73,7 @@ Tools the project needs: ngspice 45, xschem with the IHP SG13G2 kit under `$PDK_
 
 ## Open items
 
-`signoff/pending` lists every row not met, with its figure and reason, and every part of the specification not built yet (the Verilog-A model and its rows, the chain noise estimate, the drawn LNA and mixer, and the plateau and layout faults). `doc/design_review.rst` holds the review table, `doc/failures.md` the design failures met so far, each with its cause and fix, and `doc/recorded_runs.md` the runs made once outside CI.
+`signoff/pending` lists every row not met, with its figure and reason, and every part of the specification not built yet (the Verilog-A model and its rows, the chain noise estimate, the drawn mixer, and the plateau fault). `doc/design_review.rst` holds the review table, `doc/failures.md` the design failures met so far, each with its cause and fix, and `doc/recorded_runs.md` the runs made once outside CI.
 
 ## Layout of the project
 
@@ -81,7 +82,8 @@ Tools the project needs: ngspice 45, xschem with the IHP SG13G2 kit under `$PDK_
 | xschem/ | leaf-cell sources (`*.cir`), the generated schematics and symbols, the netlisting script |
 | spice/ | frontend and coil subcircuits |
 | benches/ | ngspice decks and their Python post scripts |
+| layout/ | Magic scripts of the drawn cores, their shared helpers, the rppd mend and the renderer |
 | anise/ | Python measurement code (numpy), tested under tests/ |
 | signoff/ | the configuration, the copied locked limits, the pending list |
-| tests/ | unit tests, their inputs (tests/cases/) and the planted fault (tests/faults/) |
+| tests/ | unit tests, their inputs (tests/cases/) and the planted faults (tests/faults/) |
 | doc/ | datasheet, review table, design failure notes, plots and their generators |
