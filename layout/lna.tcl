@@ -18,7 +18,7 @@ set load_y 84.2
 
 # One half; s = -1 draws the p side left of the axis, s = 1 the n side
 proc half {s side number} {
-    global nmos gate_low gate_high cap_y gate_y input_y tie_y cascode_y load_y labels
+    global gate_low gate_high cap_y gate_y input_y tie_y cascode_y load_y labels
 
     # DC block, top plate in_x on TopMetal1, bottom plate g_x on Metal5
     place cap_cmim XCB$number [expr {30.0 * $s}] $cap_y w 52 l 52 nx 1 ny 1 doports 0
@@ -79,7 +79,7 @@ proc half {s side number} {
     set head_x1 [expr {[lindex $box 0] + 0.27}]
     set head_x2 [expr {[lindex $box 2] - 0.27}]
     paint_box metal3 [expr {3.5 * $s}] [expr {$cascode_y + 2.2}] [expr {5.5 * $s}] [expr {$load_y - 1.655}]
-    strap $head_x1 $head_x2 [expr {$load_y - 2.025}] [expr {$load_y - 1.655}] {}
+    paint_box metal3 $head_x1 [expr {$load_y - 2.025}] $head_x2 [expr {$load_y - 1.655}]
     paint_box via2 $head_x1 [expr {$load_y - 2.025}] $head_x2 [expr {$load_y - 1.655}]
     set labels(out_$side) [list metal3 [expr {7.5 * $s}] [expr {$cascode_y + 3.2}]]
 
