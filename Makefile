@@ -7,7 +7,7 @@ PYTHON ?= python3
 DRAWN := lna
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists schematics layout chain check test signoff pending plots clean
+.PHONY: all netlists schematics layout chain twotone check test signoff pending plots clean
 
 all: netlists chain
 
@@ -32,6 +32,12 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/mend_rppd.py
 
 chain: netlists
 	signoff sim signoff/anise.toml chain --corner tt
+
+# the chain's two-tone run at every corner and two levels, too long for CI
+TWOTONE_RUNS := build/signoff/twotone.sim.twotone/spec/twotone
+twotone: netlists layout
+	signoff sim signoff/records/twotone.toml twotone --at prf=-50,-44
+	PYTHONPATH=. $(PYTHON) benches/twotone_table.py $(TWOTONE_RUNS)
 
 check: netlists test signoff pending
 

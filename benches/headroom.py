@@ -33,7 +33,13 @@ emit("lna_input_vds_min_v", min((node(f"xlna.d_{side}") - node(f"lsrc_{side}")).
 # mixer stack at every LO phase
 margins = [node(f"xmix.cn_{side}") - node(f"msrc_{side}") - device(f"xmr{side}", "vdss") for side in "pn"]
 emit("rf_vds_margin_min_v", min(margin.min() for margin in margins))
-switches = {"xms1": ("mix_p", "cn_p"), "xms2": ("mix_n", "cn_p"), "xms3": ("mix_n", "cn_n"), "xms4": ("mix_p", "cn_n")}
+# drain, source and gate of each switch
+switches = {
+    "xms1": ("mix_p", "cn_p", "lg_p"),
+    "xms2": ("mix_n", "cn_p", "lg_n"),
+    "xms3": ("mix_n", "cn_n", "lg_p"),
+    "xms4": ("mix_p", "cn_n", "lg_n"),
+}
 # switches at the LO crossings, where each carries half its pair's current
 drive = node("xmix.lg_p") - node("xmix.lg_n")
 crossings = np.flatnonzero(np.sign(drive[1:]) != np.sign(drive[:-1]))
@@ -46,7 +52,14 @@ def at_crossings(values):
     return values[crossings] + share * (values[crossings + 1] - values[crossings])
 
 
-emit("switch_vds_cross_min_v", min(at_crossings(node(drain) - node(f"xmix.{source}")).min() for drain, source in switches.values()))
+emit("switch_vds_cross_min_v", min(at_crossings(node(drain) - node(f"xmix.{source}")).min() for drain, source, _ in switches.values()))
+# switch gates against drain, source and bulk (vss), for the oxide rating
+gate_stress = max(
+    (node(f"xmix.{gate}") - level).max()
+    for drain, source, gate in switches.values()
+    for level in (node(drain), node(f"xmix.{source}"), 0.0)
+)
+emit("switch_gate_max_v", gate_stress)
 emit("bleeder_vsd_min_v", min((trace("v(vdd)") - node(f"xmix.cn_{side}")).min() for side in "pn"))
 switch_current = sum(np.mean(device(name, "ids")) for name in switches)
 rf_current = np.mean(device("xmrp", "ids")) + np.mean(device("xmrn", "ids"))

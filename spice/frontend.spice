@@ -3,8 +3,8 @@
 
 * LNA with its gate and source coils
 XLNA vdd vss lin_p lin_n lsrc_p lsrc_n lna_p lna_n vb_lna vb_cas lna
-XLG1 rf_p lin_p coil l=9.75n
-XLG2 rf_n lin_n coil l=9.75n
+XLG1 rf_p lin_p coil l=8.7n
+XLG2 rf_n lin_n coil l=8.7n
 XLS1 lsrc_p vss coil l=0.5n
 XLS2 lsrc_n vss coil l=0.5n
 
