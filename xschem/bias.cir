@@ -40,10 +40,10 @@ XCLO vb_lo vdd cap_cmim w=36u l=36u ; 2 pF to vdd
 
 * vb_bleed: a bleeder replica and an RF copy on one drain node, bd, held near the common node's level
 XMRC bd vb_rf vss vss sg13_lv_nmos w=5u l=0.13u ng=3 ; RF copy, 1/4 of the RF device with its finger width
-XMBD bd vb_bleed vdd vdd sg13_lv_pmos w=48u l=0.2u ng=6 ; bleeder replica, 1/4 of a bleeder with its finger width
+XMBD bd vb_bleed vdd vdd sg13_lv_pmos w=54u l=0.2u ng=6 ; bleeder replica, 1/3.56 of a bleeder: the bleeders take 89% of the RF current and the switches the rest
 XRLS bd vb_bleed vss rppd w=1u l=24u b=0 ; 6.3 kohm: its drop puts bd about where the common node sits
 XMLS vb_bleed nb vss vss sg13_lv_nmos w=20u l=1u ng=4 ; one unit, the level-shift current
-XMPS bd pb vdd vdd sg13_lv_pmos w=100u l=1u ng=20 ; 5 units: the level-shift unit plus the switch current over 4 (about 0.45 mA a pair at tt)
+XMPS bd pb vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ; one unit, returns the level-shift current to bd
 XCBL vb_bleed vdd cap_cmim w=36u l=36u ; 2 pF to vdd
 
 * vb_sink: diode at the sink's density
