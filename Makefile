@@ -4,7 +4,7 @@ CELLS := lna mixer bias ifbuf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
-DRAWN := lna
+DRAWN := lna mixer
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlists schematics layout chain check test signoff pending plots clean

@@ -1,5 +1,9 @@
 * chain: conversion gain and supply power, -40 dBm at 2.46 GHz, LO running
 .include ../spice/coil.spice
+* cells that a configuration of one drawn block does not supply
+.include ../build/xschem/lna.spice
+.include ../build/xschem/bias.spice
+.include ../build/xschem/ifbuf.spice
 .include ../spice/frontend.spice
 .include ports.spice
 
