@@ -24,6 +24,12 @@ proc column_list {x pitch first count} {
     return $centres
 }
 
+# Via1 and Via2 stacked on one source or drain column
+proc via_column {x y1 y2} {
+    paint_box via1 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+    paint_box via2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+}
+
 proc via_box {layer x1 y1 x2 y2} {
     paint_box $layer [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
 }
@@ -83,21 +89,28 @@ substrate_tie -16.5 [expr {$rf_y - 6.3}] 16.5 [expr {$rf_y - 5.7}]
 paint_box metal1 -16.5 [expr {$rf_y - 6.3}] 17.2 [expr {$rf_y - 5.7}]
 set labels(vss) [list metal1 0 [expr {$rf_y - 6.0}]]
 
-# Bleeders: ABBA of twelve-finger halves over the RF row, each half above its own RF half's side
+# Bleeders: ABBA of twelve-finger halves over the RF row, each half above its own RF half's side.
+# Contacts cover only the middle 30% of each strip, and Via1 sits on the drain's lower half and
+# the source's upper half, which cuts the drain to source column coupling on cn to a third.
 set bleed_pieces {{XMBP1 -12.42} {XMBN1 -4.14} {XMBN2 4.14} {XMBP2 12.42}}
 foreach piece $bleed_pieces {
     lassign $piece name x
-    place sg13_lv_pmos $name $x $bleed_y w 8 {*}$pmos nf 12 topc 1 botc 0 viadrn -45 viasrc +45
+    place sg13_lv_pmos $name $x $bleed_y w 8 {*}$pmos nf 12 topc 1 botc 0 viadrn 0 viasrc 0 diffcov 30
     set centres [column_list $x 0.58 -3.48 13]
-    strap [expr {$x - 3.1}] [expr {$x + 3.1}] [expr {$bleed_y - 3.86}] [expr {$bleed_y - 0.33}] [every_other $centres 1]
-    strap [expr {$x - 3.58}] [expr {$x + 3.58}] [expr {$bleed_y + 0.14}] [expr {$bleed_y + 3.67}] [every_other $centres 0]
+    foreach c [every_other $centres 1] {
+        via_column $c [expr {$bleed_y - 1.175}] [expr {$bleed_y - 0.35}]
+    }
+    foreach c [every_other $centres 0] {
+        via_column $c [expr {$bleed_y + 0.1}] [expr {$bleed_y + 0.985}]
+    }
+    paint_box metal3 [expr {$x - 3.1}] [expr {$bleed_y - 3.86}] [expr {$x + 3.1}] [expr {$bleed_y - 0.26}]
 }
 paint_box nwell -16.36 [expr {$bleed_y - 4.405}] 16.36 [expr {$bleed_y + 5.41}]
 nwell_tie -16.0 [expr {$bleed_y + 4.7}] 16.0 [expr {$bleed_y + 5.1}]
 via_stack 1 3 -16.0 [expr {$bleed_y + 4.7}] 16.0 [expr {$bleed_y + 5.1}]
 
 # vdd over the bleeder sources and the well tie
-paint_box metal3 -17.5 [expr {$bleed_y + 0.14}] 17.5 [expr {$bleed_y + 5.6}]
+paint_box metal3 -17.5 [expr {$bleed_y - 0.04}] 17.5 [expr {$bleed_y + 5.6}]
 set labels(vdd) [list metal3 0 [expr {$bleed_y + 2.0}]]
 
 # vb_bleed: every gate bar on one Metal2 line
@@ -106,7 +119,7 @@ set labels(vb_bleed) [list metal2 17.7 [expr {$bleed_y + 4.125}]]
 
 # cn_n: inner RF drains straight up into the inner bleeder drains
 paint_box metal3 -3.66 [expr {$rf_y - 0.7}] 3.66 [expr {$bleed_y - 3.6}]
-paint_box metal3 -1.1 [expr {$bleed_y - 3.86}] 1.1 [expr {$bleed_y - 0.33}]
+paint_box metal3 -1.1 [expr {$bleed_y - 3.86}] 1.1 [expr {$bleed_y - 0.26}]
 
 # cn_p: outer RF drains out under the inner bleeders to the outer ones
 foreach s {-1 1} {
@@ -115,24 +128,33 @@ foreach s {-1 1} {
     paint_box metal3 [expr {15.5 * $s}] [expr {$rf_y + 2.4}] [expr {9.3 * $s}] [expr {$bleed_y - 3.6}]
 }
 
-# Switching quad: S1 S2 S3 S4 S4 S3 S2 S1 of four-finger halves, cn below, out above
+# Switching quad: S1 S2 S3 S4 S4 S3 S2 S1 of four-finger halves, cn below, out above,
+# contacts and vias cut back as on the bleeders
 set switch_pieces {
     {XMS1A -10.29 lg_p cn_p out_p} {XMS2A -7.35 lg_n cn_p out_n}
     {XMS3A -4.41 lg_p cn_n out_n} {XMS4A -1.47 lg_n cn_n out_p}
     {XMS4B 1.47 lg_n cn_n out_p} {XMS3B 4.41 lg_p cn_n out_n}
     {XMS2B 7.35 lg_n cn_p out_n} {XMS1B 10.29 lg_p cn_p out_p}
 }
-set bus_y(cn_n) [expr {$switch_y - 2.17}]
-set bus_y(cn_p) [expr {$switch_y - 0.975}]
+set bus_y(cn_n) [expr {$switch_y - 1.95}]
+set bus_y(cn_p) [expr {$switch_y - 1.1}]
 set bus_y(out_n) [expr {$switch_y + 0.415}]
 set bus_y(out_p) [expr {$switch_y + 1.61}]
 foreach piece $switch_pieces {
     lassign $piece name x gate common out
-    place sg13_lv_nmos $name $x $switch_y w 5 {*}$nmos nf 4 topc 0 botc 1 viasrc +40 viadrn -40
+    place sg13_lv_nmos $name $x $switch_y w 5 {*}$nmos nf 4 topc 0 botc 1 viasrc 0 viadrn 0 diffcov 30
     set centres [column_list $x 0.51 -1.02 5]
-    strap [expr {$x - 0.7}] [expr {$x + 0.7}] [expr {$switch_y - 2.17}] [expr {$switch_y - 0.225}] [every_other $centres 1]
-    strap [expr {$x - 1.17}] [expr {$x + 1.17}] [expr {$switch_y + 0.415}] [expr {$switch_y + 2.36}] [every_other $centres 0]
-    via_box via3 [expr {$x - 0.7}] $bus_y($common) [expr {$x + 0.7}] [expr {$bus_y($common) + 0.75}]
+    foreach c [every_other $centres 1] {
+        via_column $c [expr {$switch_y - 0.535}] [expr {$switch_y - 0.1}]
+        paint_box metal2 [expr {$c - 0.1}] [expr {$switch_y - 0.82}] [expr {$c + 0.1}] [expr {$switch_y - 0.1}]
+    }
+    foreach c [every_other $centres 0] {
+        via_column $c [expr {$switch_y + 0.3}] [expr {$switch_y + 0.725}]
+        paint_box metal2 [expr {$c - 0.1}] [expr {$switch_y + 0.3}] [expr {$c + 0.1}] [expr {$switch_y + 1.02}]
+    }
+    paint_box metal3 [expr {$x - 0.7}] [expr {$switch_y - 2.17}] [expr {$x + 0.7}] [expr {$switch_y - 0.03}]
+    paint_box metal3 [expr {$x - 1.17}] [expr {$switch_y + 0.2}] [expr {$x + 1.17}] [expr {$switch_y + 2.36}]
+    via_box via3 [expr {$x - 0.7}] $bus_y($common) [expr {$x + 0.7}] [expr {$bus_y($common) + 0.5}]
     via_box via3 [expr {$x - 1.17}] $bus_y($out) [expr {$x + 1.17}] [expr {$bus_y($out) + 0.75}]
 
     # lg_p hangs on Metal1 to the lower bus, lg_n on Metal2 to the upper one
@@ -149,18 +171,18 @@ foreach {name x} {XDMS1 -12.72 XDMS2 12.72} {
 }
 
 # switch buses on Metal4 over the straps
-paint_box metal4 -8.05 $bus_y(cn_n) 8.05 [expr {$bus_y(cn_n) + 0.75}]
-paint_box metal4 -14.3 $bus_y(cn_p) 14.3 [expr {$bus_y(cn_p) + 0.75}]
+paint_box metal4 -8.05 $bus_y(cn_n) 8.05 [expr {$bus_y(cn_n) + 0.5}]
+paint_box metal4 -14.3 $bus_y(cn_p) 14.3 [expr {$bus_y(cn_p) + 0.5}]
 paint_box metal4 -11.46 $bus_y(out_n) 15.0 [expr {$bus_y(out_n) + 0.75}]
 paint_box metal4 -15.0 $bus_y(out_p) 11.46 [expr {$bus_y(out_p) + 0.75}]
 set labels(out_p) [list metal4 0 [expr {$bus_y(out_p) + 0.375}]]
 set labels(out_n) [list metal4 0 [expr {$bus_y(out_n) + 0.375}]]
 
 # cn up to the switch buses on Metal4, clear of the bleeders' straps
-paint_box metal4 -0.3 [expr {$rf_y + 2.4}] 0.3 [expr {$bus_y(cn_n) + 0.75}]
+paint_box metal4 -0.3 [expr {$rf_y + 2.4}] 0.3 [expr {$bus_y(cn_n) + 0.5}]
 via_box via3 -0.3 [expr {$rf_y + 2.4}] 0.3 [expr {$rf_y + 4.6}]
 foreach s {-1 1} {
-    paint_box metal4 [expr {14.3 * $s}] [expr {$rf_y + 2.4}] [expr {13.7 * $s}] [expr {$bus_y(cn_p) + 0.75}]
+    paint_box metal4 [expr {14.3 * $s}] [expr {$rf_y + 2.4}] [expr {13.7 * $s}] [expr {$bus_y(cn_p) + 0.5}]
     via_box via3 [expr {14.3 * $s}] [expr {$rf_y + 2.4}] [expr {13.7 * $s}] [expr {$rf_y + 3.9}]
 }
 
