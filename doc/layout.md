@@ -6,6 +6,8 @@ The LNA and mixer cores are drawn by short Magic Tcl scripts (`layout/lna.tcl`, 
 
 ![mixer core](layout_mixer.png)
 
+The picture is drawn from build/layout/mixer.gds by `layout/render.py`.
+
 The mixer core is 115 by 75 um, and most of that is its six MIM capacitors. The RF coupling capacitors (32 um) sit at the lower corners with their gate resistors beside them, the LO coupling capacitors (26 um) above them, and the output filter capacitors (19 um) at the top. The active devices sit in three rows in the middle, mirrored about the vertical axis, with the p side on the left:
 
 | row | devices | order | between the rows |
