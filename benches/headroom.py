@@ -22,8 +22,9 @@ def node(name):
     return trace(f"v(xdut.{name})")
 
 
-def device(name, quantity):
-    return trace(f"@n.xdut.xmix.{name}.nsg13_lv_nmos[{quantity}]")
+def probe(name, quantity):
+    model = "nsg13_lv_pmos" if name.startswith("xpb") else "nsg13_lv_nmos"
+    return trace(f"@n.{name}.{model}[{quantity}]")
 
 
 # LNA stack
@@ -31,7 +32,7 @@ emit("lna_cascode_vds_min_v", min((node(f"lna_{side}") - node(f"xlna.d_{side}"))
 emit("lna_input_vds_min_v", min((node(f"xlna.d_{side}") - node(f"lsrc_{side}")).min() for side in "pn"))
 
 # mixer stack at every LO phase
-margins = [node(f"xmix.cn_{side}") - node(f"msrc_{side}") - device(f"xmr{side}", "vdss") for side in "pn"]
+margins = [node(f"xmix.cn_{side}") - node(f"msrc_{side}") - probe(f"xpr{side}", "vdss") for side in "pn"]
 emit("rf_vds_margin_min_v", min(margin.min() for margin in margins))
 # drain, source and gate of each switch
 switches = {
@@ -61,9 +62,11 @@ gate_stress = max(
 )
 emit("switch_gate_max_v", gate_stress)
 emit("bleeder_vsd_min_v", min((trace("v(vdd)") - node(f"xmix.cn_{side}")).min() for side in "pn"))
-switch_current = sum(np.mean(device(name, "ids")) for name in switches)
-rf_current = np.mean(device("xmrp", "ids")) + np.mean(device("xmrn", "ids"))
-emit("switch_share", switch_current / rf_current)
+# the RF current returns through the degeneration coils, and the switches
+# carry what the bleeders do not supply
+rf_current = sum(np.mean(trace(f"l.xdut.xlm{side}.l1#branch")) for side in "12")
+bleeder_current = sum(abs(np.mean(probe(f"xpb{side}", "ids"))) for side in "pn")
+emit("switch_share", (rf_current - bleeder_current) / rf_current)
 
 # bias lines; the replicas of vb_rf and vb_sf are fed from vdd by PMOS mirrors
 for line in ("vb_rf", "vb_sf", "vb_lo", "vb_lna", "vb_bleed"):

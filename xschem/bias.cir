@@ -34,13 +34,13 @@ XMNC vb_cas nb vss vss sg13_lv_nmos w=20u l=1u ng=4 ; one unit, about 1.4 times 
 XCCS vb_cas vdd cap_cmim w=36u l=36u ; 2 pF to vdd, the line follows vdd
 
 * vb_lo: rppd drop from vdd, just under vdd so the common node has room
-XRLO vdd vb_lo vss rppd w=1u l=7.7u b=0 ; 2.1 kohm, about 75 mV at the unit copy's 36 uA
+XRLO vdd vb_lo vss rppd w=1u l=9.5u b=0 ; 2.6 kohm, about 95 mV at the unit copy's 36 uA
 XMNL vb_lo nb vss vss sg13_lv_nmos w=20u l=1u ng=4 ; one unit, about 1.4 times the core current at this Vds
 XCLO vb_lo vdd cap_cmim w=36u l=36u ; 2 pF to vdd
 
 * vb_bleed: a bleeder replica and an RF copy on one drain node, bd, held near the common node's level
 XMRC bd vb_rf vss vss sg13_lv_nmos w=5u l=0.13u ng=3 ; RF copy, 1/4 of the RF device with its finger width
-XMBD bd vb_bleed vdd vdd sg13_lv_pmos w=54u l=0.2u ng=6 ; bleeder replica, 1/3.56 of a bleeder: the bleeders take 89% of the RF current and the switches the rest
+XMBD bd vb_bleed vdd vdd sg13_lv_pmos w=53u l=0.2u ng=6 ; bleeder replica, 1/3.62 of a bleeder: the bleeders take 90.6% of the RF current and the switches the rest
 XRLS bd vb_bleed vss rppd w=1u l=24u b=0 ; 6.3 kohm: its drop puts bd about where the common node sits
 XMLS vb_bleed nb vss vss sg13_lv_nmos w=20u l=1u ng=4 ; one unit, the level-shift current
 XMPS bd pb vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ; one unit, returns the level-shift current to bd
