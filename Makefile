@@ -7,7 +7,7 @@ PYTHON ?= python3
 DRAWN := lna mixer
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists schematics layout chain twotone check test signoff pending plots clean
+.PHONY: all netlists schematics layout chain twotone crossings check test signoff pending plots clean
 
 all: netlists chain
 
@@ -39,7 +39,17 @@ twotone: netlists layout
 	signoff sim signoff/records/twotone.toml twotone --at prf=-50,-44
 	PYTHONPATH=. $(PYTHON) benches/twotone_table.py $(TWOTONE_RUNS)
 
-check: netlists test signoff pending
+# each block's shortest bench at the crossings that CI does not run
+CROSSINGS := ss_cold_rbcs ff_cold_rwcs ff_hot_rwcs
+CROSSING_BENCHES := sparam noise plateau headroom startup chain
+crossings: netlists layout
+	@for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim signoff/records/crossings.toml $$bench --corner $$corner --samples 0 | grep "^$$bench " || exit 1; \
+	  done; \
+	done
+
+check: netlists test rules signoff pending
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -110,7 +110,7 @@ nwell_tie -16.0 [expr {$bleed_y + 4.7}] 16.0 [expr {$bleed_y + 5.1}]
 via_stack 1 3 -16.0 [expr {$bleed_y + 4.7}] 16.0 [expr {$bleed_y + 5.1}]
 
 # vdd over the bleeder sources and the well tie
-paint_box metal3 -17.5 [expr {$bleed_y - 0.04}] 17.5 [expr {$bleed_y + 5.6}]
+paint_box metal3 -17.5 $bleed_y 17.5 [expr {$bleed_y + 5.6}]
 set labels(vdd) [list metal3 0 [expr {$bleed_y + 2.0}]]
 
 # vb_bleed: every gate bar on one Metal2 line
@@ -152,7 +152,7 @@ foreach piece $switch_pieces {
         via_column $c [expr {$switch_y + 0.3}] [expr {$switch_y + 0.725}]
         paint_box metal2 [expr {$c - 0.1}] [expr {$switch_y + 0.3}] [expr {$c + 0.1}] [expr {$switch_y + 1.02}]
     }
-    paint_box metal3 [expr {$x - 0.7}] [expr {$switch_y - 2.17}] [expr {$x + 0.7}] [expr {$switch_y - 0.03}]
+    paint_box metal3 [expr {$x - 0.7}] [expr {$switch_y - 2.17}] [expr {$x + 0.7}] [expr {$switch_y - 0.06}]
     paint_box metal3 [expr {$x - 1.17}] [expr {$switch_y + 0.2}] [expr {$x + 1.17}] [expr {$switch_y + 2.36}]
     via_box via3 [expr {$x - 0.7}] $bus_y($common) [expr {$x + 0.7}] [expr {$bus_y($common) + 0.5}]
     via_box via3 [expr {$x - 1.17}] $bus_y($out) [expr {$x + 1.17}] [expr {$bus_y($out) + 0.75}]

@@ -56,3 +56,27 @@ The diagnosis came from operating points of the whole front end at ss_cold, ff_c
 ## The LO start moves the mixer's output level
 
 When the LO starts, the mixer outputs drop by about 0.12 V in common mode (ff_cold), because the switch current is the small difference of the RF and bleeder currents and both move a little with the common node. Through the 5 pF coupling this pulled vb_sf down by 70 mV, and the follower levels read 0.25 to 0.29 V in a window 20 to 40 ns after the LO start. The headroom bench now reads its figures from 260 to 300 ns, after five time constants of the coupling, as psrr does.
+
+## Conversion gain lost at the switch common node
+
+The first cut gave 18.48 dB at ss_hot_rbcs and 18.42 dB at ff_hot_rbcs, and the review asked for 19.5 dB on the schematic. Operating points at tt showed where the RF current goes at the common node: the switches offer 4.7 mS, while the RF pair's output conductance (1.2 mS), the bleeder's (1.0 mS) and the node's capacitance (about 2.8 mS at 2.46 GHz) take the rest. At a fixed load drop the gain goes as the load drop over the switches' nVt, divided by the node's total admittance, so it rises as the switch current falls and as those conductances shrink. Raising vb_rf at ff_hot_rbcs first cost 0.7 dB because the bleeder there sits at the edge of saturation. The changes, each simulated at six corners on the schematic: loads from 580 to 770 ohm, the switch current cut, the RF coupling from 0.5 to 1.5 pF (0.8 dB lost to the gate became 0.3 dB), bleeders from 128 to 192 um for a lower Vov, vb_lo lowered so the switches stay saturated, and longer, wider IF sinks (60 um, 0.5 um), whose Vds of 0.3 V had put them at the edge of triode. The weakest corner, ff_hot_rbcs, went from 18.42 to about 19.9 dB on the schematic.
+
+## The first gain fix cost the intercept
+
+With the switch current set as a PTAT current (four units of the beta multiplier through 1/4 replicas) the chain's two-tone intercept fell from -15.2 to -17.6 dBm at tt and reached -18.6 dBm at ff_cold, below the specification's -18 dBm (scratch two-tone runs, 1 MHz spacing, window from 450 ns). The common node's impedance rises as the switch current falls, and the share of the RF current that reaches the switches then depends on the signal. At ff_cold the PTAT current is smallest while the RF current is largest, so the switches carried only 7% of it. A scratch run with 36% more switch current gave 2 dB more intercept for 0.3 dB less gain. The switch current now comes from the replicas' width ratio: the bleeder replica is 53 um against the bleeders' 192 um, the RF copy a quarter of an RF device, so the switches take about 9.4% of the RF current at every corner (7.5 to 12.3% in the headroom runs) and ff_cold gained about 3 dB.
+
+## The drawn LNA moved the input match
+
+With the LNA core drawn and extracted, S11 fell to -7.65 dB at ss_cold and the chain to 17.28 dB at ss_hot_rbcs. Each gate gained about 70 fF: 33 fF from the DC block's Metal5 bottom plate to the substrate, about 12 fF of route, and the rest from the kit's finger-by-finger simulation of the input devices. The gate coils went from 9.75 to 8.7 nH, which put the worst S11 of the extracted LNA back at -11.3 dB (tt, ss_cold and ff_cold).
+
+## The headroom bench could not read the drawn mixer
+
+The bench read Vdsat and drain currents from the mixer's devices by name. Extraction splits and renames them, so every headroom row came back without a vector. The bench now drives copies of one RF device and one bleeder a side from the circuit's own nodes through controlled sources, takes Vdsat from the RF copy, and takes the RF current from the degeneration coils and the bleeder current from its copy.
+
+## Switch Vds over mismatch
+
+Eight mismatch samples at tt gave a least switch Vds of 0.132 to 0.158 V against 0.15 V, with the nominal at 0.155 V, because the switch current is a small difference of two replica currents and moves the load drop. vb_lo now sits about 95 mV under vdd at tt (2.6 kohm instead of 2.1 kohm) and the switch share fell from 10% to 9.4%, which gave 0.155 to 0.184 V over the same samples while the least RF margin over corners stays at 0.13 V (ss_cold).
+
+## Metal3 too close to wide Metal3 in the mixer
+
+Our rule script found eleven places in the mixer where Metal3 ran 0.22 or 0.23 um beside Metal3 wider than 0.39 um over more than 1 um, against the 0.24 um that the specification states. The kit's DRC deck passed the cell. The vdd plate over the bleeders and the switches' source straps were moved back to 0.26 and 0.25 um.
