@@ -5,8 +5,9 @@ Usage: python3 doc/datasheet.py [RUN_FOLDER], by default build/signoff/anise.
 Reads build/signoff/anise/ as `signoff run signoff/anise.toml` left it:
 spec/values.csv (every row's value at every corner and sample), spec/table.md
 (the worst of each row) and each bench's post.log at each corner (every
-figure that a bench prints). Every figure is from the schematic; the script
-stops if the run says otherwise or if a file is missing.
+figure that a bench prints). The LNA and mixer are extracted in that run and the
+bias cell and IF buffer are schematic netlists, which signoff labels "schematic";
+the script stops if a row says otherwise or if a file is missing.
 """
 
 import csv
@@ -17,7 +18,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = Path(sys.argv[1]).resolve() if len(sys.argv) > 1 else ROOT / "build/signoff/anise"
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_rbcs"]
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_rbcs", "ff_hot_rbcs"]
 BEGIN = "<!-- results: written by doc/datasheet.py from the last whole signoff run -->"
 END = "<!-- end of results -->"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
@@ -142,12 +143,13 @@ def main():
     sheet = f"""# anise-downmix datasheet
 
 Written by doc/datasheet.py from the last whole run of `signoff run signoff/anise.toml`
-(build/signoff/anise): every figure below is from the schematic (leaf cells netlisted from
-xschem, junction areas from the kit's models, estimated wire loads, coils of Q = 10). Nothing
-is extracted and no figure is from the model, which is not built yet. Corners: tt (1.2 V, 27 C),
-ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C), ff_cold (1.32 V, -40 C), and ss_hot_rbcs
-(slow transistors with bcs resistors, 1.08 V, 125 C). supply_rejection has 8 mismatch samples
-at each of its four corners.
+(build/signoff/anise). The LNA and mixer cores are drawn and extracted with capacitance only;
+the bias cell and IF buffer are schematic netlists (junction areas from the kit's models,
+estimated wire loads); coils have Q = 10. No figure is from the model, which is not built yet.
+Corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C), ff_cold (1.32 V,
+-40 C), and the crossings ss_hot_rbcs and ff_hot_rbcs (slow or fast transistors with bcs
+passives, 1.08 V, 125 C). supply_rejection has 8 mismatch samples at each of its four corners,
+the rows named *_mismatch 8 samples at each of theirs.
 
 ## Rows at every corner
 
@@ -165,6 +167,11 @@ The psrr bench's per-sample figures are in its run folders.
 ![gm of the degenerated RF device against Vgs at four corners, vb_rf marked](plateau.png)
 
 doc/plateau.png is drawn by doc/plots.py (`make plots`) from fresh plateau runs of the schematic.
+
+## Layout
+
+The drawn LNA and mixer cores, their matching, strap currents and extracted capacitance are in
+doc/layout.md.
 """
     (ROOT / "doc/datasheet.md").write_text(sheet)
 

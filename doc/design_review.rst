@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan; a second review of the plan added the two cases
-S1 and S2. Each row gives the failing case, its severity, the fix (or the
+S1 and S2, and a review of the first cut on transistors added F1 to F5. Each row gives the failing case, its severity, the fix (or the
 reason for none) and the test or run that covers it. "Covered" means the named
 bench runs in ``signoff run signoff/anise.toml`` at the corners named; a row
 that is still open is on ``signoff/pending``.
@@ -40,7 +40,15 @@ that is still open is on ``signoff/pending``.
      - 0.5 pF and 3 kohm (corner above 100 MHz); bias lines referred to vdd; PMOS gate line decoupled
        to vdd.
      - supply_rejection row (8 seeds at 4 corners); the psrr bench also prints the ripple on the RF
-       gates (5.3 mV at tt and up to 10.4 mV at ss_hot in single-corner psrr runs, above the plan's 2 mV budget, while the row holds with more than 20 dB to spare)
+       gates. With the LNA and mixer extracted the gates carry 10 to 13 mV and the row holds with
+       1.3 dB to spare (31.3 dB, ss_cold sample 2, whole run of signoff/anise.toml). The margin
+       fell from 20 dB when the mixer was drawn: in scratch runs of the psrr deck at ss_cold
+       without mismatch the IF ripple is 0.000 mV with the schematic mixer and 0.37 mV with the
+       extracted one, and it falls to 0.16 mV when the wiring capacitance of either the LO gate
+       nets or the RF gate nets is left out. Their p and n routes differ (g_p and lg_p leave on
+       Metal1, g_n and lg_n on Metal2), so the LO leaks unequally and the offset it leaves
+       follows the supply. Routes that change layer at their crossing, so both sides see the same
+       metal, are the mend; it is not made yet.
    * - R4
      - A PMOS feed with 0.2 V across it cannot hold vb_lo near 1.05 V and vb_sf near 1.0 V at
        ss_cold, so the RF pair falls into triode at every LO crossing.
@@ -63,12 +71,17 @@ that is still open is on ``signoff/pending``.
        reads clipping as third order.
      - medium
      - Model to be fitted at least 6 dB below the cutoff, two-tone at -41 dBm a tone or less.
-     - the model bench, not built yet (pending)
+     - the transistor two-tone record (`make twotone`, -50 and -44 dBm a tone, every corner, in
+       the recorded runs); the model bench is not built yet (pending)
    * - R7
      - psrr and the extracted runs would take far longer than the CI budget.
      - high
      - Chain run 250 ns, psrr 400 ns (300 ns settling, see S1), one whole signoff run timed in CI.
-     - the wall time of the whole signoff run is printed in the CI log (139 s and 147 s in two .ci/run runs on clean clones of main);
+       The extracted cores make each run about 8 times slower than the schematic (the headroom run
+       at tt goes from 17 s to about 2 min), so the sampled rows run only at the corners where
+       each margin is smallest.
+     - the wall time of each whole signoff run is printed in the CI log; the whole run of
+       signoff/anise.toml with both cores extracted took 23 min on 8 cores in a working copy;
        the 250 ns chain run is within 0.016 dB of a 1 us run at tt and ss_hot (recorded run)
    * - R8
      - The IIP3 table gave the mixer's share as -11 dBm instead of -13.5 dBm.
@@ -92,3 +105,53 @@ that is still open is on ``signoff/pending``.
        so vb_rf depends on resistor ratios only.
      - corner ss_hot_rbcs in signoff/anise.toml runs every row without its own corner list there:
        feed 0.126 V, gm at 95% of its peak, RF margin 0.122 V, chain gain 18.5 dB (single-corner runs)
+   * - F1
+     - conv_gain was 18.48 dB at ss_hot_rbcs and 18.44 dB at ff with bcs resistors at 1.08 V and
+       125 C, before any layout; the switches carried 0.17 to 0.21 mA each and every femtofarad on
+       the common node cost about 0.011 dB.
+     - high
+     - Gain from the mixer: 770 ohm loads with the switches at about 9.4% of the RF current,
+       1.5 pF RF coupling, 192 um bleeders, vb_lo lower, longer IF sinks (design failure notes).
+       The drawn mixer may add at most 40 fF to each common node (0.44 dB); it adds 36.7 and 32.3 fF.
+       The gate coils were retuned to 8.7 nH for the drawn LNA's input capacitance.
+     - conv_gain on the extracted cores, now also at the CI corner ff_hot_rbcs: 20.23 dB worst
+       (whole run); 20.43 dB worst on the schematic (`signoff sim signoff/anise.toml chain
+       --schematic`); conv_gain_mismatch, 8 samples at ss_hot_rbcs and ff_hot_rbcs, 19.83 dB
+       worst extracted; signoff/mixer.toml (SIGNOFF PASS)
+   * - F2
+     - The switch current is the small difference of two large currents set by 1/8.65 replicas;
+       with 8 seeds rf_vds_margin was 0.0955 V at ss_cold and conv_gain spread 0.7 dB.
+     - medium-high
+     - RF copy at 1/4 of an RF device with its 1.67 um fingers, bleeder replica 53 um with 8.8 um
+       fingers against the bleeders' 8 um; the switch current is now set by their width ratio
+       (9.4% of the RF current) and not by a difference of mirrored unit currents.
+     - own rows with 8 samples at tt, ss_cold, ss_hot_rbcs and ff_hot_rbcs, extracted (whole run):
+       rf_vds_margin_mismatch 0.106 V worst, switch_vds_mismatch 0.155 V, follower_low_mismatch
+       0.317 V; conv_gain_mismatch as in F1
+   * - F3
+     - The RF pair sat on the rising edge of gm (dgm/dVgs over gm 0.68 to 1.03 /V), and the chain's
+       two-tone intercept at ff_cold was within 0.5 dB of the limit.
+     - high
+     - vb_rf raised by a larger PTAT part (R2 23 um), so it sits 0.07 V under the gm peak where
+       the supply allows; at 1.08 V the feed caps it near 1.0 V. The switch current follows the
+       RF current (F2), which gave the intercept back at ff_cold (design failure notes).
+     - plateau_slope (every corner, at most 1.1 /V: 1.01 /V at ss_cold) and plateau_slope_tracking
+       (tt, ff_cold, ff_hot_rbcs, at most 0.5 /V: 0.46 /V worst); the two-tone record at every
+       corner with the cores extracted (`make twotone`, recorded runs): -17.2 dBm worst at ff_cold,
+       0.8 dB inside the limit, so the 2 dB aim is met at three corners of six (on the pending
+       list with the iip3 row, which waits for the model). The
+       replica_feed row is missed further (0.054 V at ss_cold) and stays pending.
+   * - F4
+     - The RF pair's 5 um drain strips carried 2.25 mA each against 0.36 mA for a narrow Metal1
+       line.
+     - medium
+     - RF pair with 12 fingers of 1.67 um, its copies at the same finger width, strips strapped
+       on Metal2 and Metal3.
+     - layout notes (doc/layout.md), each strip's current against the SG13G2 Process
+       Specification's section 2.15; signoff/mixer.toml DRC and LVS
+   * - F5
+     - The switch gates swung to 1.626 V gate to bulk at ff_cold against the kit's 1.65 V.
+     - low
+     - Kept measured; vb_lo now sits lower.
+     - own row switch_gate_stress from the headroom bench, every corner: 1.586 V worst (ff_cold,
+       extracted)

@@ -19,9 +19,15 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
 
 def simulate(bench, corner):
-    subprocess.run(["signoff", "sim", "signoff/anise.toml", bench, "--corner", corner], cwd=ROOT, check=True,
-                   stdout=subprocess.DEVNULL)
-    return waves.read_table(ROOT / f"build/signoff/anise.sim.{bench}/spec/{bench}/{corner}/{bench}.txt")
+    data = ROOT / f"build/signoff/anise.sim.{bench}/spec/{bench}/{corner}/{bench}.txt"
+    data.unlink(missing_ok=True)
+    # signoff sim exits 1 when a row misses, and with --corner it also judges
+    # rows whose corner list leaves this corner out, so only a crash counts here
+    result = subprocess.run(["signoff", "sim", "signoff/anise.toml", bench, "--corner", corner], cwd=ROOT,
+                            stdout=subprocess.DEVNULL)
+    if result.returncode not in (0, 1):
+        sys.exit(f"plots: signoff sim {bench} --corner {corner} exited {result.returncode}")
+    return waves.read_table(data)
 
 
 def plateau():

@@ -1,6 +1,6 @@
 # anise-downmix
 
-anise-downmix is a 2.45 GHz receive front end for the 2.4 GHz ISM radio of an industrial sensor-node chip, in IHP SG13G2 with 1.2 V sg13_lv devices. It takes a differential RF signal at 2.46 GHz from a 100 ohm source, mixes it with a 2.45 GHz LO and delivers a differential 10 MHz IF into 1 pF in parallel with 10 kohm a side. Its four blocks are an inductively degenerated cascode LNA, a double-balanced active mixer whose RF pair is biased on the plateau of its transconductance, a beta-multiplier bias generator with start-up, and a source-follower IF buffer. It runs from 1.08 to 1.32 V over -40 to 125 C, untrimmed.
+anise-downmix is a 2.45 GHz receive front end for the 2.4 GHz ISM radio of an industrial sensor-node chip, in IHP SG13G2 with 1.2 V sg13_lv devices. It takes a differential RF signal at 2.46 GHz from a 100 ohm source, mixes it with a 2.45 GHz LO and delivers a differential 10 MHz IF into 1 pF in parallel with 10 kohm a side. Its four blocks are an inductively degenerated cascode LNA, a double-balanced active mixer whose RF pair is biased near the peak of its transconductance, a beta-multiplier bias generator with start-up, and a source-follower IF buffer. It runs from 1.08 to 1.32 V over -40 to 125 C, untrimmed.
 
 ```
  rf_p --Lg--+                         lo_p  lo_n
@@ -19,32 +19,39 @@ anise-downmix is a 2.45 GHz receive front end for the 2.4 GHz ISM radio of an in
 
 ## Results
 
-Schematic figures from the whole run `signoff run signoff/anise.toml` that `.ci/run` made on a clean clone of this circuit: leaf cells netlisted from xschem, junction areas computed by the kit's sg13_lv models from width and fingers, estimated wire loads as cparasitic, coils of Q = 10. Nothing here is extracted, and the model does not exist yet, so iip3 and model_agreement are not measured. Worst is the worst of the corners tt, ss_hot, ss_cold, ff_cold and the crossing ss_hot_rbcs (slow transistors, bcs resistors, 1.08 V, 125 C); supply_rejection takes 8 mismatch samples at each of its four corners. Rows from conv_gain_tt to nf_dsb are the specification's; the rest are the project's own. replica_feed is missed and on the pending list.
+Figures from the whole run `signoff run signoff/anise.toml` that `.ci/run` made on a clean clone of this circuit. The LNA and mixer cores are drawn and extracted with capacitance only; the bias cell and IF buffer are schematic netlists from xschem (junction areas computed by the kit's sg13_lv models, estimated wire loads as cparasitic); coils have Q = 10. signoff labels every row "on the schematic" because two of the four cells are not drawn. The model does not exist yet, so iip3 and model_agreement are not measured. Worst is the worst of the corners tt, ss_hot, ss_cold, ff_cold and the crossings ss_hot_rbcs and ff_hot_rbcs (slow or fast transistors with bcs passives, 1.08 V, 125 C); supply_rejection takes 8 mismatch samples at each of its four corners, and the rows named *_mismatch 8 at each of theirs. Rows from conv_gain_tt to nf_dsb are the specification's; the rest are the project's own. replica_feed is missed and on the pending list.
 
 <!-- results: written by doc/datasheet.py from the last whole signoff run -->
 | row | limit | worst | where | status |
 | --- | --- | --- | --- | --- |
-| conv_gain_tt | at least 18 dB | 22.405 dB | tt | met on the schematic |
-| conv_gain | at least 18 dB | 18.479 dB | ss_hot_rbcs | met on the schematic |
-| s11 | at most -7 dB | -10.836 dB | ff_cold | met on the schematic |
-| nf_lna | at most 5 dB | 2.9498 dB | ss_hot | met on the schematic |
-| supply_rejection | at least 30 dB | 50.28 dB | tt sample 2 | met on the schematic |
-| power | at most 24 mW | 17.863 mW | tt | met on the schematic |
-| startup_current | at least 5 mA | 10.649 mA | ss_cold | met on the schematic |
-| startup_time | at most 10 us | 4.1184 us | ss_cold | met on the schematic |
+| conv_gain_tt | at least 18 dB | 23.177 dB | tt | met on the schematic |
+| conv_gain | at least 18 dB | 20.229 dB | ff_hot_rbcs | met on the schematic |
+| s11 | at most -7 dB | -11.356 dB | ss_cold | met on the schematic |
+| nf_lna | at most 5 dB | 3.0082 dB | ss_hot | met on the schematic |
+| supply_rejection | at least 30 dB | 31.331 dB | ss_cold sample 2 | met on the schematic |
+| power | at most 24 mW | 20.985 mW | tt | met on the schematic |
+| startup_current | at least 5 mA | 10.814 mA | ss_cold | met on the schematic |
+| startup_time | at most 10 us | 4.2922 us | ss_cold | met on the schematic |
 | iip3 | at least -18 dBm | not measured | - | not measured |
 | model_agreement | at most 1 dB | not measured | - | not measured |
 | nf_dsb | at most 9 dB | not measured | - | not measured (stretch) |
-| rf_vds_margin | at least 0.1 V | 0.11596 V | ss_cold | met on the schematic |
-| switch_vds | at least 0.15 V | 0.2104 V | ss_hot | met on the schematic |
-| bleeder_vsd | at least 0.25 V | 0.38505 V | ff_cold | met on the schematic |
-| switch_share | at most 0.25 | 0.1977 | ss_hot_rbcs | met on the schematic |
-| lna_cascode_vds | at least 0.3 V | 0.5339 V | ff_cold | met on the schematic |
-| lna_input_vds | at least 0.25 V | 0.31561 V | ss_hot_rbcs | met on the schematic |
-| follower_low | at least 0.3 V | 0.31533 V | ss_hot_rbcs | met on the schematic |
-| follower_high | at most 0.45 V | 0.40256 V | tt | met on the schematic |
-| replica_feed | at least 0.1 V | 0.085155 V | ss_cold | missed on the schematic |
-| plateau_gm | at least 0.9 | 0.91789 | ss_cold | met on the schematic |
+| rf_vds_margin | at least 0.1 V | 0.13235 V | ss_cold | met on the schematic |
+| switch_vds | at least 0.15 V | 0.17977 V | ff_hot_rbcs | met on the schematic |
+| bleeder_vsd | at least 0.25 V | 0.34036 V | ff_hot_rbcs | met on the schematic |
+| switch_share | at most 0.25 | 0.12456 | ss_cold | met on the schematic |
+| lna_cascode_vds | at least 0.3 V | 0.44249 V | ff_hot_rbcs | met on the schematic |
+| lna_input_vds | at least 0.25 V | 0.3156 V | ss_hot_rbcs | met on the schematic |
+| follower_low | at least 0.3 V | 0.31946 V | ss_hot_rbcs | met on the schematic |
+| follower_high | at most 0.45 V | 0.40594 V | tt | met on the schematic |
+| replica_feed | at least 0.1 V | 0.054087 V | ss_cold | missed on the schematic |
+| rf_vds_margin_mismatch | at least 0.1 V | 0.10624 V | ss_cold sample 6 | met on the schematic |
+| switch_vds_mismatch | at least 0.15 V | 0.15506 V | tt sample 6 | met on the schematic |
+| follower_low_mismatch | at least 0.3 V | 0.31742 V | ss_cold sample 8 | met on the schematic |
+| switch_gate_stress | at most 1.65 V | 1.5862 V | ff_cold | met on the schematic |
+| conv_gain_mismatch | at least 18 dB | 19.833 dB | ff_hot_rbcs sample 3 | met on the schematic |
+| plateau_gm | at least 0.9 | 0.91816 | ss_cold | met on the schematic |
+| plateau_slope | at least -0.5 /V | 1.0113 /V | ss_cold | met on the schematic |
+| plateau_slope_tracking | at least -0.5 /V | 0.45942 /V | ff_cold | met on the schematic |
 <!-- end of results -->
 
 The datasheet (doc/datasheet.md) gives every figure at every corner, and the plot of the plateau.
@@ -53,11 +60,11 @@ The datasheet (doc/datasheet.md) gives every figure at every corner, and the plo
 
 The reference is the design report "Analog front end (LNA and mixer) for a wireless receiver". This design keeps its architecture (inductively degenerated cascode LNA into an inductively degenerated double-balanced active mixer with its RF pair on the gm plateau) and changes the rest:
 
-- **1.2 V headroom.** The sg13_lv devices run from 1.08 to 1.32 V, so every stack fits 1.08 V at the slow corners: the LNA's cascode gate sits 0.15 V under vdd (rppd drop) so that M1 and the cascode share what the 90 ohm load leaves; the mixer has no tail device (the RF sources return to ground through Lm), its switch common node hangs from vb_lo, which sits 55 mV under vdd, and the switches are 40 um wide for a low Vgs; the IF followers are AC-coupled so their gates sit at vb_sf whatever the mixer's output level. The headroom bench measures each stack's margins over whole LO periods at every corner.
+- **1.2 V headroom.** The sg13_lv devices run from 1.08 to 1.32 V, so every stack fits 1.08 V at the slow corners: the LNA's cascode gate sits 0.15 V under vdd (rppd drop) so that M1 and the cascode share what the 90 ohm load leaves; the mixer has no tail device (the RF sources return to ground through Lm), its switch common node hangs from vb_lo, which sits about 95 mV under vdd, and the switches are 40 um wide for a low Vgs; the IF followers are AC-coupled so their gates sit at vb_sf whatever the mixer's output level. The headroom bench measures each stack's margins over whole LO periods at every corner.
 - **cap_cmim in place of MOS capacitors.** The reference used four PMOS capacitors of about 400 pF each (its section 1, specifications table). Here every coupling, DC-block and decoupling capacitor is the kit's MIM capacitor, which is linear and has no gate leakage or bias dependence, and the largest is 5 pF.
-- **Self-biased generator in place of a fixed LO rail.** The reference attaches its LO node to a 1 V supply (its section 4.3.1, designing the double-balanced mixer). Here a weak-inversion beta multiplier (current n*Vt*ln(8)/R) with a start-up device sets every line. vb_rf comes from I*R2 + (1 + RA/RB)*Vgs of an RF-type device, which depends on resistor ratios only, so the RF pair stays on its plateau when resistors and transistors move apart (the crossing ss_hot_rbcs).
+- **Self-biased generator in place of a fixed LO rail.** The reference attaches its LO node to a 1 V supply (its section 4.3.1, designing the double-balanced mixer). Here a weak-inversion beta multiplier (current n*Vt*ln(8)/R) with a start-up device sets every line. vb_rf comes from I*R2 + (1 + RA/RB)*Vgs of an RF-type device, which depends on resistor ratios only, so the RF pair stays on its plateau when resistors and transistors move apart (the crossings ss_hot_rbcs and ff_hot_rbcs). It sits about 0.07 V under the gm peak where the supply allows (tt, ff_cold, ff_hot_rbcs) and as close as 1.08 V allows at the slow corners.
 - **Resistive LNA load.** A 90 ohm rppd load instead of the reference's spiral-inductor loads, which gave 32.9 dB of peak gain and an IIP3 of -28 dBm (its section 1, specifications table): the match fixes the LNA's transconductance, so a tuned load gives more gain than the mixer's linearity can take. The resistive load gives about 16 dB, flat over band and corners, with no coil.
-- **Bleeders.** PMOS bleeders supply most of each RF device's current at the switch common node, so the mixer gain comes from I_RF * R_L with 580 ohm loads and only about 0.5 mA a pair in the switches. The bias block gives the bleeders the RF copy's current less a switch current it sets itself, through a bleeder replica and an RF copy that share one drain node held at the common node's level.
+- **Bleeders.** PMOS bleeders supply most of each RF device's current at the switch common node, so the mixer gain comes from I_RF * R_L with 770 ohm loads and only about 0.45 mA a pair in the switches. A bleeder replica and an RF copy share one drain node held at the common node's level, and their width ratio sets the bleeders at about 90.6% of the RF current, so the switch current follows the RF current at every corner and with it the mixer's intercept.
 - **AC-coupled followers.** The IF buffer is a pair of NMOS followers in isolated p-wells (body tied to source), coupled through 5 pF and 10 kohm, whose gates sit at vb_sf from a follower replica over rhigh; each output rests near 0.35 V with a 0.6 mA sink under it.
 
 ## Building and checking
@@ -65,8 +72,9 @@ The reference is the design report "Analog front end (LNA and mixer) for a wirel
 Tools the project needs: ngspice 45, xschem with the IHP SG13G2 kit under `$PDK_ROOT`, Magic and KLayout (with its Python module) for the drawn cores, Python 3 with numpy, pytest and the klayout module, GNU make, and **signoff**, the sign-off command installed on this machine (`signoff help`). signoff judges what the project built against the locked limits; its last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 - `make` types the leaf cells out as xschem schematics (from `xschem/*.cir`, by `xschem/draw_schematic.py`; the schematics and symbols in `xschem/` are generated and committed), netlists them with xschem, and runs the chain at the typical corner, printing its figures.
-- `make layout` draws the LNA core with Magic (`layout/lna.tcl`) into `build/layout/lna.gds`; `doc/layout.md` describes it.
-- `make check` runs the tests (`python3 -m pytest tests`) and `signoff run` on every configuration in `signoff/`, printing each run's wall time, then prints `signoff/pending`.
+- `make layout` draws the LNA and mixer cores with Magic (`layout/lna.tcl`, `layout/mixer.tcl`) into `build/layout/`; `doc/layout.md` describes them.
+- `make twotone` runs the chain's two-tone test (tones at 2.460 and 2.461 GHz, -50 and -44 dBm a tone) at every corner with the cores extracted and prints its table; `make crossings` runs each block's shortest bench at the crossings that CI does not run. Both are too long for CI, and their results are in `doc/recorded_runs.md`.
+- `make check` runs the tests (`python3 -m pytest tests`), the rule script below, and `signoff run` on every configuration in `signoff/` (the whole front end, and the LNA and mixer cores alone), printing each run's wall time, then prints `signoff/pending`.
 - `make rules` measures LU.b and the wide-metal spacing rules (M1.e and M1.f, Mn.e and Mn.f on Metal2 to Metal5, TM2.bR) on the drawn LNA and mixer (build/layout/lna.gds and build/layout/mixer.gds) with our own script, `layout/rules.py`, which prints every violation with its place in um and exits non-zero on a violation or on a file it cannot read. This is the specification's own measurement of two rules, separate from the kit's DRC that signoff runs.
 - `make plots` redraws `doc/plateau.png` from fresh plateau runs; `python3 doc/datasheet.py` rewrites `doc/datasheet.md` and the table above from the last whole run (build/signoff/anise).
 
@@ -76,7 +84,7 @@ The rule script reads the top cell of each file, flattened, on a 1 nm grid, with
 
 ## Open items
 
-`signoff/pending` lists every row not met, with its figure and reason, and every part of the specification not built yet (the Verilog-A model and its rows, the chain noise estimate, the drawn mixer, and the plateau fault). `doc/design_review.rst` holds the review table, `doc/failures.md` the design failures met so far, each with its cause and fix, and `doc/recorded_runs.md` the runs made once outside CI.
+`signoff/pending` lists every row not met, with its figure and reason, and every part of the specification not built yet (the Verilog-A model and its rows, the chain noise estimate, and the plateau fault). `doc/design_review.rst` holds the review table, `doc/failures.md` the design failures met so far, each with its cause and fix, and `doc/recorded_runs.md` the runs made once outside CI.
 
 ## Layout of the project
 

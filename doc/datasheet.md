@@ -1,38 +1,46 @@
 # anise-downmix datasheet
 
 Written by doc/datasheet.py from the last whole run of `signoff run signoff/anise.toml`
-(build/signoff/anise): every figure below is from the schematic (leaf cells netlisted from
-xschem, junction areas from the kit's models, estimated wire loads, coils of Q = 10). Nothing
-is extracted and no figure is from the model, which is not built yet. Corners: tt (1.2 V, 27 C),
-ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C), ff_cold (1.32 V, -40 C), and ss_hot_rbcs
-(slow transistors with bcs resistors, 1.08 V, 125 C). supply_rejection has 8 mismatch samples
-at each of its four corners.
+(build/signoff/anise). The LNA and mixer cores are drawn and extracted with capacitance only;
+the bias cell and IF buffer are schematic netlists (junction areas from the kit's models,
+estimated wire loads); coils have Q = 10. No figure is from the model, which is not built yet.
+Corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C), ff_cold (1.32 V,
+-40 C), and the crossings ss_hot_rbcs and ff_hot_rbcs (slow or fast transistors with bcs
+passives, 1.08 V, 125 C). supply_rejection has 8 mismatch samples at each of its four corners,
+the rows named *_mismatch 8 samples at each of theirs.
 
 ## Rows at every corner
 
-| row | unit | tt | ss_hot | ss_cold | ff_cold | ss_hot_rbcs |
-| --- | --- | --- | --- | --- | --- | --- |
-| conv_gain_tt | dB | 22.41 | - | - | - | - |
-| conv_gain | dB | 22.41 | 20.3 | 22.09 | 22.98 | 18.48 |
-| s11 | dB | -12.02 | -11.32 | -11.32 | -10.84 | -12.11 |
-| nf_lna | dB | 2.318 | 2.95 | 2.273 | 1.857 | 2.879 |
-| supply_rejection | dB | 50.28 to 75.38 (8 samples) | 51.46 to 70.18 (8 samples) | 51.32 to 66.24 (8 samples) | 52.31 to 62.67 (8 samples) | - |
-| power | mW | 17.86 | - | - | - | - |
-| startup_current | mA | 14.69 | 12.25 | 10.65 | 15.49 | 13.66 |
-| startup_time | us | 3.183 | 3.94 | 4.118 | 2.779 | 3.926 |
-| iip3 | dBm | - | - | - | - | - |
-| model_agreement | dB | - | - | - | - | - |
-| nf_dsb | dB | - | - | - | - | - |
-| rf_vds_margin | V | 0.2436 | 0.1437 | 0.116 | 0.4025 | 0.1222 |
-| switch_vds | V | 0.2235 | 0.2104 | 0.2381 | 0.2545 | 0.2411 |
-| bleeder_vsd | V | 0.4241 | 0.4267 | 0.4606 | 0.385 | 0.432 |
-| switch_share |  | 0.136 | 0.1703 | 0.1627 | 0.114 | 0.1977 |
-| lna_cascode_vds | V | 0.5406 | 0.537 | 0.6004 | 0.5339 | 0.5518 |
-| lna_input_vds | V | 0.4687 | 0.3352 | 0.3681 | 0.6012 | 0.3156 |
-| follower_low | V | 0.4026 | 0.3586 | 0.3187 | 0.3602 | 0.3153 |
-| follower_high | V | 0.4026 | 0.3586 | 0.3187 | 0.3602 | 0.3153 |
-| replica_feed | V | 0.2121 | 0.1208 | 0.08516 | 0.4081 | 0.1262 |
-| plateau_gm |  | 0.9525 | 0.9433 | 0.9179 | 0.9247 | 0.9473 |
+| row | unit | tt | ss_hot | ss_cold | ff_cold | ss_hot_rbcs | ff_hot_rbcs |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| conv_gain_tt | dB | 23.18 | - | - | - | - | - |
+| conv_gain | dB | 23.18 | 22.09 | 22.75 | 24.26 | 20.29 | 20.23 |
+| s11 | dB | -11.85 | -12.43 | -11.36 | -11.38 | -12.33 | -12.35 |
+| nf_lna | dB | 2.339 | 3.008 | 2.376 | 1.852 | 2.903 | 2.708 |
+| supply_rejection | dB | 34.25 to 40.91 (8 samples) | 35.99 to 39.83 (8 samples) | 31.33 to 35.95 (8 samples) | 36.03 to 41.91 (8 samples) | - | - |
+| power | mW | 20.99 | - | - | - | - | - |
+| startup_current | mA | 17.25 | 12.83 | 10.81 | 19.09 | 14.21 | 18.51 |
+| startup_time | us | 3.861 | 4.045 | 4.292 | 2.953 | 4.015 | 3.843 |
+| iip3 | dBm | - | - | - | - | - | - |
+| model_agreement | dB | - | - | - | - | - | - |
+| nf_dsb | dB | - | - | - | - | - | - |
+| rf_vds_margin | V | 0.1891 | 0.1934 | 0.1324 | 0.3188 | 0.1966 | 0.1842 |
+| switch_vds | V | 0.1801 | 0.2198 | 0.1982 | 0.1959 | 0.2605 | 0.1798 |
+| bleeder_vsd | V | 0.454 | 0.3968 | 0.4614 | 0.43 | 0.3922 | 0.3404 |
+| switch_share |  | 0.09373 | 0.09258 | 0.1246 | 0.08297 | 0.09295 | 0.07447 |
+| lna_cascode_vds | V | 0.5391 | 0.5357 | 0.5989 | 0.5325 | 0.5509 | 0.4425 |
+| lna_input_vds | V | 0.4686 | 0.3352 | 0.368 | 0.6012 | 0.3156 | 0.374 |
+| follower_low | V | 0.4059 | 0.3635 | 0.3225 | 0.3667 | 0.3195 | 0.3769 |
+| follower_high | V | 0.4059 | 0.3636 | 0.3226 | 0.3667 | 0.3195 | 0.3769 |
+| replica_feed | V | 0.1383 | 0.08684 | 0.05409 | 0.2985 | 0.08539 | 0.1345 |
+| rf_vds_margin_mismatch | V | 0.1664 to 0.2055 (8 samples) | - | 0.1062 to 0.1419 (8 samples) | - | 0.1719 to 0.2123 (8 samples) | 0.1603 to 0.2021 (8 samples) |
+| switch_vds_mismatch | V | 0.1551 to 0.1841 (8 samples) | - | 0.1701 to 0.201 (8 samples) | - | 0.2422 to 0.2595 (8 samples) | 0.1619 to 0.1775 (8 samples) |
+| follower_low_mismatch | V | 0.4023 to 0.4398 (8 samples) | - | 0.3174 to 0.3446 (8 samples) | - | 0.3181 to 0.3333 (8 samples) | 0.3754 to 0.3967 (8 samples) |
+| switch_gate_stress | V | 1.464 | 1.336 | 1.378 | 1.586 | 1.335 | 1.314 |
+| conv_gain_mismatch | dB | - | - | - | - | 19.84 to 20.59 (8 samples) | 19.83 to 20.36 (8 samples) |
+| plateau_gm |  | 0.9891 | 0.9536 | 0.9182 | 0.9833 | 0.9545 | 0.9902 |
+| plateau_slope | /V | 0.3091 | 0.6207 | 1.011 | 0.4594 | 0.6134 | 0.3038 |
+| plateau_slope_tracking | /V | 0.3091 | - | - | 0.4594 | - | 0.3038 |
 
 ## Figures that the benches print
 
@@ -41,78 +49,84 @@ The psrr bench's per-sample figures are in its run folders.
 
 ### chain
 
-| figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_rbcs |
-| --- | --- | --- | --- | --- | --- |
-| rf_pin_mv | 4.465 | 4.431 | 4.354 | 4.53 | 4.489 |
-| if_out_mv | 58.9 | 45.88 | 55.38 | 63.82 | 37.67 |
-| conv_gain_db | 22.41 | 20.3 | 22.09 | 22.98 | 18.48 |
-| power_mw | 17.86 | 13.43 | 11.77 | 20.69 | 14.97 |
+| figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_rbcs | ff_hot_rbcs |
+| --- | --- | --- | --- | --- | --- | --- |
+| rf_pin_mv | 4.19 | 4.162 | 4.136 | 4.23 | 4.209 | 4.24 |
+| if_out_mv | 60.4 | 52.95 | 56.8 | 69.1 | 43.52 | 43.53 |
+| conv_gain_db | 23.18 | 22.09 | 22.75 | 24.26 | 20.29 | 20.23 |
+| power_mw | 20.99 | 14.06 | 11.95 | 25.5 | 15.56 | 20.2 |
 
 ### sparam
 
-| figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_rbcs |
-| --- | --- | --- | --- | --- | --- |
-| s11_worst_db | -12.02 | -11.32 | -11.32 | -10.84 | -12.11 |
-| s11_worst_ghz | 2.65 | 2.25 | 2.65 | 2.65 | 2.25 |
-| lna_cin_ff | 439.3 | 426.4 | 443.6 | 453.2 | 432.4 |
-| zin_real_ohm | 98.67 | 98.08 | 93.32 | 99.47 | 100.4 |
-| zin_imag_ohm | 4.424 | -4.481 | 7.3 | 13.52 | -0.2831 |
-| lna_gain_db | 16.16 | 16.25 | 14.61 | 15.85 | 15.65 |
+| figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_rbcs | ff_hot_rbcs |
+| --- | --- | --- | --- | --- | --- | --- |
+| s11_worst_db | -11.85 | -12.43 | -11.36 | -11.38 | -12.33 | -12.35 |
+| s11_worst_ghz | 2.65 | 2.25 | 2.65 | 2.65 | 2.65 | 2.65 |
+| lna_cin_ff | 495.7 | 487.6 | 499.2 | 503 | 491.2 | 492.4 |
+| zin_real_ohm | 86.85 | 86.44 | 84.32 | 87.62 | 88.03 | 89.2 |
+| zin_imag_ohm | 5.77 | 1.42 | 7.582 | 9.578 | 3.33 | 4.019 |
+| lna_gain_db | 15.96 | 15.88 | 14.18 | 15.82 | 15.4 | 16.1 |
 
 ### noise
 
-| figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_rbcs |
-| --- | --- | --- | --- | --- | --- |
-| nf_lna_db | 2.318 | 2.95 | 2.273 | 1.857 | 2.879 |
-| input_noise_nv | 1.063 | 1.248 | 1.05 | 0.9245 | 1.227 |
+| figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_rbcs | ff_hot_rbcs |
+| --- | --- | --- | --- | --- | --- | --- |
+| nf_lna_db | 2.339 | 3.008 | 2.376 | 1.852 | 2.903 | 2.708 |
+| input_noise_nv | 1.069 | 1.265 | 1.08 | 0.923 | 1.234 | 1.177 |
 
 ### headroom
 
-| figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_rbcs |
-| --- | --- | --- | --- | --- | --- |
-| lna_cascode_vds_min_v | 0.5406 | 0.537 | 0.6004 | 0.5339 | 0.5518 |
-| lna_input_vds_min_v | 0.4687 | 0.3352 | 0.3681 | 0.6012 | 0.3156 |
-| rf_vds_margin_min_v | 0.2436 | 0.1437 | 0.116 | 0.4025 | 0.1222 |
-| switch_vds_cross_min_v | 0.2235 | 0.2104 | 0.2381 | 0.2545 | 0.2411 |
-| bleeder_vsd_min_v | 0.4241 | 0.4267 | 0.4606 | 0.385 | 0.432 |
-| switch_share | 0.136 | 0.1703 | 0.1627 | 0.114 | 0.1977 |
-| vb_rf_v | 0.9576 | 0.9478 | 0.9948 | 0.9085 | 0.9538 |
-| vb_sf_v | 0.9879 | 0.9592 | 0.9564 | 0.9119 | 0.931 |
-| vb_lo_v | 1.143 | 1.015 | 1.041 | 1.267 | 1.014 |
-| vb_lna_v | 0.4828 | 0.4885 | 0.5441 | 0.4654 | 0.5067 |
-| vb_bleed_v | 0.4067 | 0.326 | 0.2741 | 0.5651 | 0.3303 |
-| rf_feed_v | 0.2424 | 0.1322 | 0.08516 | 0.4115 | 0.1262 |
-| sf_feed_v | 0.2121 | 0.1208 | 0.1236 | 0.4081 | 0.149 |
-| replica_feed_min_v | 0.2121 | 0.1208 | 0.08516 | 0.4081 | 0.1262 |
-| follower_out_min_v | 0.4026 | 0.3586 | 0.3187 | 0.3602 | 0.3153 |
-| follower_out_max_v | 0.4026 | 0.3586 | 0.3187 | 0.3602 | 0.3153 |
+| figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_rbcs | ff_hot_rbcs |
+| --- | --- | --- | --- | --- | --- | --- |
+| lna_cascode_vds_min_v | 0.5391 | 0.5357 | 0.5989 | 0.5325 | 0.5509 | 0.4425 |
+| lna_input_vds_min_v | 0.4686 | 0.3352 | 0.368 | 0.6012 | 0.3156 | 0.374 |
+| rf_vds_margin_min_v | 0.1891 | 0.1934 | 0.1324 | 0.3188 | 0.1966 | 0.1842 |
+| switch_vds_cross_min_v | 0.1801 | 0.2198 | 0.1982 | 0.1959 | 0.2605 | 0.1798 |
+| switch_gate_max_v | 1.464 | 1.336 | 1.378 | 1.586 | 1.335 | 1.314 |
+| bleeder_vsd_min_v | 0.454 | 0.3968 | 0.4614 | 0.43 | 0.3922 | 0.3404 |
+| switch_share | 0.09373 | 0.09258 | 0.1246 | 0.08297 | 0.09295 | 0.07447 |
+| vb_rf_v | 1.062 | 0.9932 | 1.026 | 1.022 | 0.9946 | 0.9455 |
+| vb_sf_v | 0.9817 | 0.9575 | 0.9474 | 0.9071 | 0.9301 | 0.8893 |
+| vb_lo_v | 1.105 | 0.9705 | 1.014 | 1.232 | 0.9694 | 0.9585 |
+| vb_lna_v | 0.4828 | 0.4885 | 0.5441 | 0.4654 | 0.5067 | 0.405 |
+| vb_bleed_v | 0.439 | 0.3755 | 0.3338 | 0.5862 | 0.3743 | 0.4235 |
+| rf_feed_v | 0.1383 | 0.08684 | 0.05409 | 0.2985 | 0.08539 | 0.1345 |
+| sf_feed_v | 0.2183 | 0.1225 | 0.1326 | 0.4129 | 0.1499 | 0.1907 |
+| replica_feed_min_v | 0.1383 | 0.08684 | 0.05409 | 0.2985 | 0.08539 | 0.1345 |
+| follower_out_min_v | 0.4059 | 0.3635 | 0.3225 | 0.3667 | 0.3195 | 0.3769 |
+| follower_out_max_v | 0.4059 | 0.3636 | 0.3226 | 0.3667 | 0.3195 | 0.3769 |
 
 ### plateau
 
-| figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_rbcs |
-| --- | --- | --- | --- | --- | --- |
-| vb_rf_v | 0.9577 | 0.9479 | 0.9949 | 0.9086 | 0.9538 |
-| id_ma | 3.871 | 2.888 | 3.471 | 3.975 | 2.944 |
-| gm_ms | 13.05 | 9.328 | 13.17 | 15.21 | 9.367 |
-| gm_over_id | 3.372 | 3.229 | 3.794 | 3.825 | 3.181 |
-| gm_of_peak | 0.9525 | 0.9433 | 0.9179 | 0.9247 | 0.9473 |
-| vgs_peak_v | 1.105 | 1.135 | 1.19 | 1.07 | 1.135 |
-| dgm_norm | 0.7426 | 0.7138 | 1.001 | 1.028 | 0.6809 |
-| d2gm_norm | -6.284 | -5.085 | 32.19 | -35.79 | -4.976 |
+| figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_rbcs | ff_hot_rbcs |
+| --- | --- | --- | --- | --- | --- | --- |
+| vb_rf_v | 1.062 | 0.9932 | 1.026 | 1.022 | 0.9946 | 0.9455 |
+| id_ma | 4.729 | 2.959 | 3.387 | 5.161 | 2.972 | 3.932 |
+| gm_ms | 12.95 | 9.048 | 12.57 | 15.4 | 9.056 | 10.61 |
+| gm_over_id | 2.739 | 3.058 | 3.712 | 2.984 | 3.047 | 2.699 |
+| gm_of_peak | 0.9891 | 0.9536 | 0.9182 | 0.9833 | 0.9545 | 0.9902 |
+| vgs_peak_v | 1.135 | 1.165 | 1.23 | 1.1 | 1.165 | 1.015 |
+| dgm_norm | 0.3091 | 0.6207 | 1.011 | 0.4594 | 0.6134 | 0.3038 |
+| d2gm_norm | -4.707 | -4.691 | 2.84 | -8.172 | -4.667 | -5.008 |
 
 ### startup
 
-| figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_rbcs |
-| --- | --- | --- | --- | --- | --- |
-| idd_fast_ma | 14.69 | 12.25 | 10.65 | 15.49 | 13.66 |
-| idd_slow_ma | 14.69 | 12.25 | 10.65 | 15.49 | 13.66 |
-| idd_ma | 14.69 | 12.25 | 10.65 | 15.49 | 13.66 |
-| settle_fast_us | 0.02064 | 0.2459 | 0.08641 | 0.04235 | 0.2105 |
-| settle_slow_us | 3.183 | 3.94 | 4.118 | 2.779 | 3.926 |
-| settle_us | 3.183 | 3.94 | 4.118 | 2.779 | 3.926 |
+| figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_rbcs | ff_hot_rbcs |
+| --- | --- | --- | --- | --- | --- | --- |
+| idd_fast_ma | 17.25 | 12.83 | 10.81 | 19.09 | 14.21 | 18.51 |
+| idd_slow_ma | 17.25 | 12.83 | 10.81 | 19.09 | 14.21 | 18.51 |
+| idd_ma | 17.25 | 12.83 | 10.81 | 19.09 | 14.21 | 18.51 |
+| settle_fast_us | 0.03012 | 0.2391 | 0.1146 | 0.08795 | 0.2009 | 0.03862 |
+| settle_slow_us | 3.861 | 4.045 | 4.292 | 2.953 | 4.015 | 3.843 |
+| settle_us | 3.861 | 4.045 | 4.292 | 2.953 | 4.015 | 3.843 |
 
 ## Plateau of the RF device
 
 ![gm of the degenerated RF device against Vgs at four corners, vb_rf marked](plateau.png)
 
 doc/plateau.png is drawn by doc/plots.py (`make plots`) from fresh plateau runs of the schematic.
+
+## Layout
+
+The drawn LNA and mixer cores, their matching, strap currents and extracted capacitance are in
+doc/layout.md.

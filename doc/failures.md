@@ -63,7 +63,7 @@ The first cut gave 18.48 dB at ss_hot_rbcs and 18.42 dB at ff_hot_rbcs, and the 
 
 ## The first gain fix cost the intercept
 
-With the switch current set as a PTAT current (four units of the beta multiplier through 1/4 replicas) the chain's two-tone intercept fell from -15.2 to -17.6 dBm at tt and reached -18.6 dBm at ff_cold, below the specification's -18 dBm (scratch two-tone runs, 1 MHz spacing, window from 450 ns). The common node's impedance rises as the switch current falls, and the share of the RF current that reaches the switches then depends on the signal. At ff_cold the PTAT current is smallest while the RF current is largest, so the switches carried only 7% of it. A scratch run with 36% more switch current gave 2 dB more intercept for 0.3 dB less gain. The switch current now comes from the replicas' width ratio: the bleeder replica is 53 um against the bleeders' 192 um, the RF copy a quarter of an RF device, so the switches take about 9.4% of the RF current at every corner (7.5 to 12.3% in the headroom runs) and ff_cold gained about 3 dB.
+With the switch current set as a PTAT current (four units of the beta multiplier through 1/4 replicas) the chain's two-tone intercept fell from -15.2 to -17.6 dBm at tt and reached -18.6 dBm at ff_cold, below the specification's -18 dBm (a scratch run at tt, then `make twotone` with the LNA extracted and the mixer schematic; 1 MHz spacing, window from 450 ns). The common node's impedance rises as the switch current falls, and the share of the RF current that reaches the switches then depends on the signal. At ff_cold the PTAT current is smallest while the RF current is largest, so the switches carried only 7% of it. A scratch run with 36% more switch current gave 2 dB more intercept for 0.3 dB less gain. The switch current now comes from the replicas' width ratio: the bleeder replica is 53 um against the bleeders' 192 um, the RF copy a quarter of an RF device, so the switches take about 9.4% of the RF current at every corner (7.4 to 12.5% in the headroom runs of the whole run, 7.0 to 14.0% over the mismatch samples). The two-tone intercept at ff_cold went from -18.6 dBm to -17.2 dBm with both cores extracted (recorded runs).
 
 ## The drawn LNA moved the input match
 
@@ -80,3 +80,7 @@ Eight mismatch samples at tt gave a least switch Vds of 0.132 to 0.158 V against
 ## Metal3 too close to wide Metal3 in the mixer
 
 Our rule script found eleven places in the mixer where Metal3 ran 0.22 or 0.23 um beside Metal3 wider than 0.39 um over more than 1 um, against the 0.24 um that the specification states. The kit's DRC deck passed the cell. The vdd plate over the bleeders and the switches' source straps were moved back to 0.26 and 0.25 um.
+
+## Supply rejection lost in the drawn mixer
+
+With the mixer drawn, supply_rejection fell to 31.3 dB at ss_cold (sample 2), 1.3 dB over the specification's 30 dB. Scratch runs of the psrr deck at ss_cold without mismatch gave an IF ripple of 0.000 mV with the schematic mixer, 0.37 mV with the extracted one, 0.000 mV with the extracted devices but no wiring capacitance, and 0.16 mV with the capacitance of the LO gate nets (or of the RF gate nets) left out. The p and n gate routes leave on different metals where they cross, so the LO leaks unequally into the RF path and its offset follows the supply. More decoupling on vb_rf did not help: in the extracted run of ss_cold sample 2, 10 and 20 pF lowered the ripple on the RF gates from 13 to 5.7 and 4.0 mV while the IF ripple rose from 0.54 to 0.78 and 0.83 mV. A 50 kohm low-pass ahead of vb_rf (a scratch run of the schematic) left the gates at 10.6 mV, because the LNA's ripple reaches vb_rf through the coupling capacitors and gate resistors. The mend is gate routes that change layer at their crossing so both sides see the same metal; it is not made yet, and the row holds.

@@ -74,19 +74,16 @@ The gate routes carry no DC current and are kept short: 1.3 um of Metal2 from ea
 
 ### Results
 
-| figure | schematic | extracted core | run |
-| --- | --- | --- | --- |
-| s11, worst of four corners | | -7.65 dB (ss_cold) | `signoff run signoff/lna.toml` (SIGNOFF PASS) |
-| s11 at tt | -11.68 dB | -7.92 dB | `signoff sim signoff/anise.toml sparam --corner tt`, with and without `--schematic` |
-| s11 at ff_cold | -11.74 dB | -7.67 dB | the same at ff_cold |
-| lna_gain_db at tt | 16.16 dB | 15.08 dB | the same at tt |
-| lna_gain_db at ff_cold | 15.89 dB | 14.85 dB | the same at ff_cold |
-| lna_cin_ff at tt | 428 fF | 496 fF | the same at tt |
-| conv_gain at ss_hot_rbcs | 18.47 dB | 17.28 dB | `signoff sim signoff/anise.toml chain --corner ss_hot_rbcs` |
+The gate coils are 8.7 nH, retuned for the extracted core (they were 9.75 nH for the schematic with estimated wire loads).
 
-The schematic figures are those without the estimated wire loads, which the cell no longer has (with them, s11 was -10.84 dB at ff_cold). The extracted core moves the input resonance down, so s11 is now worst at 2.65 GHz and the front end's conv_gain falls under its 18 dB at ss_hot_rbcs. Of the capacitance added at each gate, 33 fF is the bottom plate, 12 fF more comes from the gate route, and the rest from simulating the input devices finger by finger. With every wiring capacitor removed from the extracted netlist, a run by hand of the same deck gave lna_cin_ff = 456 fF and s11 = -10.65 dB at tt.
+| figure | extracted core | run |
+| --- | --- | --- |
+| s11, worst of four corners | -11.33 dB (ss_cold) | `signoff run signoff/lna.toml` (SIGNOFF PASS) |
+| s11, worst of six corners, LNA and mixer extracted | -11.36 dB (ss_cold) | whole run of `signoff/anise.toml` |
+| lna_gain_db at tt | 15.96 dB | the same |
+| lna_cin_ff at tt | 496 fF | the same |
 
-Two more runs by hand of the deck that signoff wrote for the extracted core tested the remedies. Turning the DC blocks over (bottom plate on in_p) made s11 0.3 dB worse, so the bottom plate stays on the gate. A gate coil of 8.7 nH in place of 9.75 nH gave s11 -11.82 dB and lna_gain_db 16.09 dB at tt, and conv_gain 18.38 dB at ss_hot_rbcs. That change is not made here, since `spice/frontend.spice` still has 9.75 nH.
+With the coils still at 9.75 nH, the extracted core moved the input resonance down: s11 fell to -7.65 dB at ss_cold and the front end's conv_gain to 17.28 dB at ss_hot_rbcs (`signoff run signoff/lna.toml` and `signoff sim signoff/anise.toml chain --corner ss_hot_rbcs` with the first cut's mixer). Of the capacitance added at each gate, 33 fF is the DC block's bottom plate, 12 fF comes from the gate route, and the rest from simulating the input devices finger by finger. With every wiring capacitor removed from the extracted netlist, a run by hand of the same deck gave lna_cin_ff = 456 fF and s11 = -10.65 dB at tt. Turning the DC blocks over (bottom plate on in_p) made s11 0.3 dB worse in another run by hand, so the bottom plate stays on the gate.
 
 ### Planted fault
 
@@ -129,7 +126,7 @@ The limits are those of the SG13G2 Process Specification, section 2.15 (maximum 
 | cn bus and risers | 0.8 mA at most | Metal4 0.5 um, 3 or more Via3 | 1.0, 1.2 mA |
 | out bus | 0.5 mA | Metal4 0.75 um | 1.5 mA |
 
-The RF source columns carry the whole strip current out at their foot, where Metal1 and Metal2 in parallel allow 0.96 mA. The cold fast maximum of 1.0 mA is just over this, but it occurs at -40 C, where electromigration is far slower than at the rated 105 C.
+The RF source columns carry the whole strip current out at their foot, where Metal1 and Metal2 in parallel allow 0.96 mA. At 125 C an RF device carries at most 3.9 mA (ff_hot_rbcs, plateau bench), 0.65 mA a strip. The fast cold corner gives 1.0 mA a strip, 4% over the figure that the process specification states for 105 C; that corner is at -40 C, and the specification gives no figure for it.
 
 ### Capacitance on the sensitive nets
 
@@ -139,8 +136,8 @@ Wiring capacitance from `signoff extract signoff/mixer.toml mixer` (build/extrac
 
 | net | extracted | largest part | estimated gain cost |
 | --- | --- | --- | --- |
-| cn_p | 37.4 fF | 12.3 fF to vdd (bleeder columns), 6.4 fF to src_p (RF columns) | 0.41 dB |
-| cn_n | 33.0 fF | 11.9 fF to vdd, 6.5 fF to src_n | 0.36 dB |
+| cn_p | 36.7 fF | 12.3 fF to vdd (bleeder columns), 6.4 fF to src_p (RF columns) | 0.40 dB |
+| cn_n | 32.3 fF | 11.9 fF to vdd, 6.5 fF to src_n | 0.36 dB |
 | g_p | 23.6 fF | 15.0 fF to vss | 0.13 dB |
 | g_n | 23.5 fF | 14.3 fF to vss | 0.13 dB |
 | lg_p | 22.1 fF | 13.2 fF to vss | small |
@@ -150,16 +147,18 @@ The cn cost is 0.011 dB a fF. Most of the capacitance on g and lg to vss is the 
 
 ### Conversion gain
 
-Figures are chain.conv_gain_db. The first two columns come from `signoff run signoff/mixer.toml` and from `signoff sim signoff/mixer.toml chain --corner C --schematic`, where the LNA, bias and IF buffer are schematic netlists. The whole front end figures come from `signoff sim signoff/anise.toml chain --corner C`, with and without `--schematic`, and the middle one from the same configuration before the mixer's layout key was added.
+Figures are chain.conv_gain_db. The mixer alone comes from `signoff run signoff/mixer.toml` (SIGNOFF PASS), where the LNA, bias and IF buffer are schematic netlists. The whole front end comes from the whole run of `signoff/anise.toml`, with the LNA and mixer extracted, and from `signoff sim signoff/anise.toml chain --schematic`.
 
-| corner | mixer extracted | schematic | front end, LNA and mixer extracted | front end, LNA extracted | front end, schematic |
-| --- | --- | --- | --- | --- | --- |
-| tt | 23.50 dB | 23.83 dB | 22.19 dB | 22.52 dB | 23.83 dB |
-| ss_hot | 21.94 dB | 22.38 dB | 20.64 dB | 21.09 dB | 22.38 dB |
-| ss_cold | 23.66 dB | 24.08 dB | | | |
-| ff_cold | 24.38 dB | 24.61 dB | | | |
+| corner | mixer extracted | front end, LNA and mixer extracted | front end, schematic |
+| --- | --- | --- | --- |
+| tt | 23.26 dB | 23.18 dB | 23.67 dB |
+| ss_hot | 21.99 dB | 22.09 dB | 22.41 dB |
+| ss_cold | 23.15 dB | 22.75 dB | 23.63 dB |
+| ff_cold | 24.45 dB | 24.26 dB | 24.76 dB |
+| ss_hot_rbcs | | 20.29 dB | 20.58 dB |
+| ff_hot_rbcs | | 20.23 dB | 20.43 dB |
 
-The drawn mixer costs 0.33 dB at tt and 0.45 dB at ss_hot, close to the estimate from the cn capacitance alone. The locked row conv_gain (at least 18 dB) holds at every corner with margin. The front end runs were made at tt and ss_hot only.
+The drawn cores cost 0.2 to 0.9 dB against the schematic. The locked row conv_gain (at least 18 dB) holds at every corner with 2.2 dB to spare.
 
 ## Drawing another core
 
