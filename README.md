@@ -92,9 +92,9 @@ The rule script reads the top cell of each file, flattened, on a 1 nm grid, with
 | --- | --- |
 | xschem/ | leaf-cell sources (`*.cir`), the generated schematics and symbols, the netlisting script |
 | spice/ | frontend and coil subcircuits |
-| benches/ | ngspice decks and their Python post scripts |
+| benches/ | ngspice decks, their Python post scripts and the two-tone table script |
 | layout/ | Magic scripts of the drawn cores, their shared helpers, the rppd mend, the renderer and our own rule script |
 | anise/ | Python measurement code (numpy), tested under tests/ |
-| signoff/ | the configuration, the copied locked limits, the pending list |
+| signoff/ | the configurations (the whole front end, the LNA and mixer cores), the copied locked limits, the pending list, and in records/ the configurations of the runs made outside CI |
 | tests/ | unit tests, their inputs (tests/cases/) and the planted faults (tests/faults/) |
 | doc/ | datasheet, review table, design failure notes, plots and their generators |
