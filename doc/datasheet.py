@@ -34,7 +34,9 @@ def rows():
     limits = tomllib.loads((ROOT / "signoff/anise.limits.toml").read_text())
     found = []
     for spec in limits["spec"] + config["spec"]:
-        if "min" in spec:
+        if "min" in spec and "max" in spec:
+            limit = f"{spec['min']:g} to {spec['max']:g}"
+        elif "min" in spec:
             limit = f"at least {spec['min']:g}"
         elif "max" in spec:
             limit = f"at most {spec['max']:g}"

@@ -80,8 +80,10 @@ that is still open is on ``signoff/pending``.
        The extracted cores make each run about 8 times slower than the schematic (the headroom run
        at tt goes from 17 s to about 2 min), so the sampled rows run only at the corners where
        each margin is smallest.
-     - the wall time of each whole signoff run is printed in the CI log; the whole run of
-       signoff/anise.toml with both cores extracted took 23 min on 8 cores in a working copy;
+     - the wall time of each whole signoff run is printed in the CI log; with both cores
+       extracted, `.ci/run` on a clean clone took 1404 s for signoff/anise.toml, 15 s for
+       signoff/lna.toml and 54 s for signoff/mixer.toml (25 min in all on 8 cores, inside the 30
+       minutes aimed at);
        the 250 ns chain run is within 0.016 dB of a 1 us run at tt and ss_hot (recorded run)
    * - R8
      - The IIP3 table gave the mixer's share as -11 dBm instead of -13.5 dBm.

@@ -24,34 +24,34 @@ Figures from the whole run `signoff run signoff/anise.toml` that `.ci/run` made 
 <!-- results: written by doc/datasheet.py from the last whole signoff run -->
 | row | limit | worst | where | status |
 | --- | --- | --- | --- | --- |
-| conv_gain_tt | at least 18 dB | 23.177 dB | tt | met on the schematic |
-| conv_gain | at least 18 dB | 20.229 dB | ff_hot_rbcs | met on the schematic |
+| conv_gain_tt | at least 18 dB | 23.186 dB | tt | met on the schematic |
+| conv_gain | at least 18 dB | 20.234 dB | ff_hot_rbcs | met on the schematic |
 | s11 | at most -7 dB | -11.356 dB | ss_cold | met on the schematic |
 | nf_lna | at most 5 dB | 3.0082 dB | ss_hot | met on the schematic |
-| supply_rejection | at least 30 dB | 31.331 dB | ss_cold sample 2 | met on the schematic |
+| supply_rejection | at least 30 dB | 31.342 dB | ss_cold sample 2 | met on the schematic |
 | power | at most 24 mW | 20.985 mW | tt | met on the schematic |
 | startup_current | at least 5 mA | 10.814 mA | ss_cold | met on the schematic |
 | startup_time | at most 10 us | 4.2922 us | ss_cold | met on the schematic |
 | iip3 | at least -18 dBm | not measured | - | not measured |
 | model_agreement | at most 1 dB | not measured | - | not measured |
 | nf_dsb | at most 9 dB | not measured | - | not measured (stretch) |
-| rf_vds_margin | at least 0.1 V | 0.13235 V | ss_cold | met on the schematic |
-| switch_vds | at least 0.15 V | 0.17977 V | ff_hot_rbcs | met on the schematic |
-| bleeder_vsd | at least 0.25 V | 0.34036 V | ff_hot_rbcs | met on the schematic |
-| switch_share | at most 0.25 | 0.12456 | ss_cold | met on the schematic |
-| lna_cascode_vds | at least 0.3 V | 0.44249 V | ff_hot_rbcs | met on the schematic |
-| lna_input_vds | at least 0.25 V | 0.3156 V | ss_hot_rbcs | met on the schematic |
+| rf_vds_margin | at least 0.1 V | 0.13217 V | ss_cold | met on the schematic |
+| switch_vds | at least 0.15 V | 0.17991 V | ff_hot_rbcs | met on the schematic |
+| bleeder_vsd | at least 0.25 V | 0.34033 V | ff_hot_rbcs | met on the schematic |
+| switch_share | at most 0.25 | 0.12449 | ss_cold | met on the schematic |
+| lna_cascode_vds | at least 0.3 V | 0.44248 V | ff_hot_rbcs | met on the schematic |
+| lna_input_vds | at least 0.25 V | 0.31559 V | ss_hot_rbcs | met on the schematic |
 | follower_low | at least 0.3 V | 0.31946 V | ss_hot_rbcs | met on the schematic |
-| follower_high | at most 0.45 V | 0.40594 V | tt | met on the schematic |
+| follower_high | at most 0.45 V | 0.40595 V | tt | met on the schematic |
 | replica_feed | at least 0.1 V | 0.054087 V | ss_cold | missed on the schematic |
-| rf_vds_margin_mismatch | at least 0.1 V | 0.10624 V | ss_cold sample 6 | met on the schematic |
-| switch_vds_mismatch | at least 0.15 V | 0.15506 V | tt sample 6 | met on the schematic |
-| follower_low_mismatch | at least 0.3 V | 0.31742 V | ss_cold sample 8 | met on the schematic |
+| rf_vds_margin_mismatch | at least 0.1 V | 0.10606 V | ss_cold sample 6 | met on the schematic |
+| switch_vds_mismatch | at least 0.15 V | 0.15522 V | tt sample 6 | met on the schematic |
+| follower_low_mismatch | at least 0.3 V | 0.31744 V | ss_cold sample 8 | met on the schematic |
 | switch_gate_stress | at most 1.65 V | 1.5862 V | ff_cold | met on the schematic |
-| conv_gain_mismatch | at least 18 dB | 19.833 dB | ff_hot_rbcs sample 3 | met on the schematic |
+| conv_gain_mismatch | at least 18 dB | 19.838 dB | ff_hot_rbcs sample 3 | met on the schematic |
 | plateau_gm | at least 0.9 | 0.91816 | ss_cold | met on the schematic |
-| plateau_slope | at least -0.5 /V | 1.0113 /V | ss_cold | met on the schematic |
-| plateau_slope_tracking | at least -0.5 /V | 0.45942 /V | ff_cold | met on the schematic |
+| plateau_slope | -0.5 to 1.1 /V | 1.0113 /V | ss_cold | met on the schematic |
+| plateau_slope_tracking | -0.5 to 0.5 /V | 0.45942 /V | ff_cold | met on the schematic |
 <!-- end of results -->
 
 The datasheet (doc/datasheet.md) gives every figure at every corner, and the plot of the plateau.

@@ -13,31 +13,31 @@ the rows named *_mismatch 8 samples at each of theirs.
 
 | row | unit | tt | ss_hot | ss_cold | ff_cold | ss_hot_rbcs | ff_hot_rbcs |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| conv_gain_tt | dB | 23.18 | - | - | - | - | - |
-| conv_gain | dB | 23.18 | 22.09 | 22.75 | 24.26 | 20.29 | 20.23 |
+| conv_gain_tt | dB | 23.19 | - | - | - | - | - |
+| conv_gain | dB | 23.19 | 22.1 | 22.76 | 24.27 | 20.3 | 20.23 |
 | s11 | dB | -11.85 | -12.43 | -11.36 | -11.38 | -12.33 | -12.35 |
 | nf_lna | dB | 2.339 | 3.008 | 2.376 | 1.852 | 2.903 | 2.708 |
-| supply_rejection | dB | 34.25 to 40.91 (8 samples) | 35.99 to 39.83 (8 samples) | 31.33 to 35.95 (8 samples) | 36.03 to 41.91 (8 samples) | - | - |
+| supply_rejection | dB | 34.25 to 40.91 (8 samples) | 36.01 to 39.83 (8 samples) | 31.34 to 35.95 (8 samples) | 36.03 to 41.92 (8 samples) | - | - |
 | power | mW | 20.99 | - | - | - | - | - |
 | startup_current | mA | 17.25 | 12.83 | 10.81 | 19.09 | 14.21 | 18.51 |
 | startup_time | us | 3.861 | 4.045 | 4.292 | 2.953 | 4.015 | 3.843 |
 | iip3 | dBm | - | - | - | - | - | - |
 | model_agreement | dB | - | - | - | - | - | - |
 | nf_dsb | dB | - | - | - | - | - | - |
-| rf_vds_margin | V | 0.1891 | 0.1934 | 0.1324 | 0.3188 | 0.1966 | 0.1842 |
-| switch_vds | V | 0.1801 | 0.2198 | 0.1982 | 0.1959 | 0.2605 | 0.1798 |
-| bleeder_vsd | V | 0.454 | 0.3968 | 0.4614 | 0.43 | 0.3922 | 0.3404 |
-| switch_share |  | 0.09373 | 0.09258 | 0.1246 | 0.08297 | 0.09295 | 0.07447 |
+| rf_vds_margin | V | 0.189 | 0.1933 | 0.1322 | 0.3186 | 0.1965 | 0.1841 |
+| switch_vds | V | 0.1803 | 0.22 | 0.1984 | 0.1961 | 0.2607 | 0.1799 |
+| bleeder_vsd | V | 0.454 | 0.3968 | 0.4613 | 0.4299 | 0.3921 | 0.3403 |
+| switch_share |  | 0.09373 | 0.09256 | 0.1245 | 0.08296 | 0.09293 | 0.07446 |
 | lna_cascode_vds | V | 0.5391 | 0.5357 | 0.5989 | 0.5325 | 0.5509 | 0.4425 |
 | lna_input_vds | V | 0.4686 | 0.3352 | 0.368 | 0.6012 | 0.3156 | 0.374 |
 | follower_low | V | 0.4059 | 0.3635 | 0.3225 | 0.3667 | 0.3195 | 0.3769 |
 | follower_high | V | 0.4059 | 0.3636 | 0.3226 | 0.3667 | 0.3195 | 0.3769 |
 | replica_feed | V | 0.1383 | 0.08684 | 0.05409 | 0.2985 | 0.08539 | 0.1345 |
-| rf_vds_margin_mismatch | V | 0.1664 to 0.2055 (8 samples) | - | 0.1062 to 0.1419 (8 samples) | - | 0.1719 to 0.2123 (8 samples) | 0.1603 to 0.2021 (8 samples) |
-| switch_vds_mismatch | V | 0.1551 to 0.1841 (8 samples) | - | 0.1701 to 0.201 (8 samples) | - | 0.2422 to 0.2595 (8 samples) | 0.1619 to 0.1775 (8 samples) |
-| follower_low_mismatch | V | 0.4023 to 0.4398 (8 samples) | - | 0.3174 to 0.3446 (8 samples) | - | 0.3181 to 0.3333 (8 samples) | 0.3754 to 0.3967 (8 samples) |
+| rf_vds_margin_mismatch | V | 0.1663 to 0.2054 (8 samples) | - | 0.1061 to 0.1417 (8 samples) | - | 0.1718 to 0.2122 (8 samples) | 0.1603 to 0.202 (8 samples) |
+| switch_vds_mismatch | V | 0.1552 to 0.1843 (8 samples) | - | 0.1703 to 0.2012 (8 samples) | - | 0.2425 to 0.2597 (8 samples) | 0.1621 to 0.1777 (8 samples) |
+| follower_low_mismatch | V | 0.4023 to 0.4398 (8 samples) | - | 0.3174 to 0.3447 (8 samples) | - | 0.3181 to 0.3333 (8 samples) | 0.3754 to 0.3967 (8 samples) |
 | switch_gate_stress | V | 1.464 | 1.336 | 1.378 | 1.586 | 1.335 | 1.314 |
-| conv_gain_mismatch | dB | - | - | - | - | 19.84 to 20.59 (8 samples) | 19.83 to 20.36 (8 samples) |
+| conv_gain_mismatch | dB | - | - | - | - | 19.84 to 20.6 (8 samples) | 19.84 to 20.37 (8 samples) |
 | plateau_gm |  | 0.9891 | 0.9536 | 0.9182 | 0.9833 | 0.9545 | 0.9902 |
 | plateau_slope | /V | 0.3091 | 0.6207 | 1.011 | 0.4594 | 0.6134 | 0.3038 |
 | plateau_slope_tracking | /V | 0.3091 | - | - | 0.4594 | - | 0.3038 |
@@ -52,8 +52,8 @@ The psrr bench's per-sample figures are in its run folders.
 | figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_rbcs | ff_hot_rbcs |
 | --- | --- | --- | --- | --- | --- | --- |
 | rf_pin_mv | 4.19 | 4.162 | 4.136 | 4.23 | 4.209 | 4.24 |
-| if_out_mv | 60.4 | 52.95 | 56.8 | 69.1 | 43.52 | 43.53 |
-| conv_gain_db | 23.18 | 22.09 | 22.75 | 24.26 | 20.29 | 20.23 |
+| if_out_mv | 60.46 | 52.99 | 56.86 | 69.16 | 43.55 | 43.56 |
+| conv_gain_db | 23.19 | 22.1 | 22.76 | 24.27 | 20.3 | 20.23 |
 | power_mw | 20.99 | 14.06 | 11.95 | 25.5 | 15.56 | 20.2 |
 
 ### sparam
@@ -80,11 +80,11 @@ The psrr bench's per-sample figures are in its run folders.
 | --- | --- | --- | --- | --- | --- | --- |
 | lna_cascode_vds_min_v | 0.5391 | 0.5357 | 0.5989 | 0.5325 | 0.5509 | 0.4425 |
 | lna_input_vds_min_v | 0.4686 | 0.3352 | 0.368 | 0.6012 | 0.3156 | 0.374 |
-| rf_vds_margin_min_v | 0.1891 | 0.1934 | 0.1324 | 0.3188 | 0.1966 | 0.1842 |
-| switch_vds_cross_min_v | 0.1801 | 0.2198 | 0.1982 | 0.1959 | 0.2605 | 0.1798 |
+| rf_vds_margin_min_v | 0.189 | 0.1933 | 0.1322 | 0.3186 | 0.1965 | 0.1841 |
+| switch_vds_cross_min_v | 0.1803 | 0.22 | 0.1984 | 0.1961 | 0.2607 | 0.1799 |
 | switch_gate_max_v | 1.464 | 1.336 | 1.378 | 1.586 | 1.335 | 1.314 |
-| bleeder_vsd_min_v | 0.454 | 0.3968 | 0.4614 | 0.43 | 0.3922 | 0.3404 |
-| switch_share | 0.09373 | 0.09258 | 0.1246 | 0.08297 | 0.09295 | 0.07447 |
+| bleeder_vsd_min_v | 0.454 | 0.3968 | 0.4613 | 0.4299 | 0.3921 | 0.3403 |
+| switch_share | 0.09373 | 0.09256 | 0.1245 | 0.08296 | 0.09293 | 0.07446 |
 | vb_rf_v | 1.062 | 0.9932 | 1.026 | 1.022 | 0.9946 | 0.9455 |
 | vb_sf_v | 0.9817 | 0.9575 | 0.9474 | 0.9071 | 0.9301 | 0.8893 |
 | vb_lo_v | 1.105 | 0.9705 | 1.014 | 1.232 | 0.9694 | 0.9585 |
