@@ -7,7 +7,7 @@ PYTHON ?= python3
 DRAWN := lna mixer
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists schematics layout chain twotone crossings check test signoff pending plots clean
+.PHONY: all netlists schematics layout chain twotone crossings check test rules signoff pending plots clean
 
 all: netlists chain
 
@@ -68,11 +68,8 @@ pending:
 	@cat signoff/pending
 
 # LU.b and the wide-metal spacing measured by our own script on the drawn cells
-LAYOUTS := build/layout/lna.gds build/layout/mixer.gds
-
-.PHONY: rules
 rules: layout
-	$(PYTHON) layout/rules.py $(LAYOUTS)
+	$(PYTHON) layout/rules.py $(DRAWN:%=build/layout/%.gds)
 
 plots: netlists
 	$(PYTHON) doc/plots.py
