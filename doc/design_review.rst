@@ -81,9 +81,9 @@ that is still open is on ``signoff/pending``.
        at tt goes from 17 s to about 2 min), so the sampled rows run only at the corners where
        each margin is smallest.
      - the wall time of each whole signoff run is printed in the CI log; with both cores
-       extracted, `.ci/run` on a clean clone took 1404 s for signoff/anise.toml, 15 s for
-       signoff/lna.toml and 54 s for signoff/mixer.toml (25 min in all on 8 cores, inside the 30
-       minutes aimed at);
+       extracted, two runs of `.ci/run` on clean clones took 1404 and 1475 s for
+       signoff/anise.toml, 15 and 16 s for signoff/lna.toml and 54 and 55 s for
+       signoff/mixer.toml (25 and 26 min in all on 8 cores, inside the 30 minutes aimed at);
        the 250 ns chain run is within 0.016 dB of a 1 us run at tt and ss_hot (recorded run)
    * - R8
      - The IIP3 table gave the mixer's share as -11 dBm instead of -13.5 dBm.
