@@ -21,6 +21,11 @@ def run_folder(top, corner, level, fund, im3_low, im3_high):
     (folder / "post.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
 
 
+def two_levels(top):
+    run_folder(top, "tt", -50.0, -30.0, -90.0, -90.0)
+    run_folder(top, "tt", -44.0, -24.0, -72.0, -72.0)
+
+
 def table_rows(top, capsys):
     twotone_table.main(top)
     return [line for line in capsys.readouterr().out.splitlines() if line.startswith("| tt")]
@@ -51,8 +56,7 @@ def test_one_level_fails(tmp_path):
 
 
 def test_missing_figure_fails(tmp_path):
-    run_folder(tmp_path, "tt", -50.0, -30.0, -90.0, -90.0)
-    run_folder(tmp_path, "tt", -44.0, -24.0, -72.0, -72.0)
+    two_levels(tmp_path)
     log = tmp_path / "tt_prf_-44.0" / "post.log"
     log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("im3_high")))
     with pytest.raises(MeasurementError, match="im3_high_db"):
@@ -60,8 +64,7 @@ def test_missing_figure_fails(tmp_path):
 
 
 def test_garbled_value_and_empty_folder_fail(tmp_path):
-    run_folder(tmp_path, "tt", -50.0, -30.0, -90.0, -90.0)
-    run_folder(tmp_path, "tt", -44.0, -24.0, -72.0, -72.0)
+    two_levels(tmp_path)
     log = tmp_path / "tt_prf_-50.0" / "post.log"
     log.write_text(log.read_text().replace("fund_db = -30.0", "fund_db = -3O.0"))
     script = ROOT / "benches" / "twotone_table.py"
