@@ -85,6 +85,40 @@ def noise_figure_db(input_noise_psd, r_source, temperature=290.0):
     return db10(factor)
 
 
+def dsb_noise_figure_db(rf_input_psd, sideband_gains, if_output_psd, r_source, temperature=290.0):
+    """Double-sideband noise figure of a downconverter.
+
+    rf_input_psd holds the noise PSD (V^2/Hz) referred to the source EMF at
+    the upper and lower sideband, without the source itself. sideband_gains
+    holds the voltage gain from the EMF at each sideband to the IF output, and
+    if_output_psd the PSD at the IF output of the noise that arises after the
+    conversion. The source folds in from both sidebands, and that is the
+    noise the figure is referred to:
+
+        F = (sum G^2 (4 k T R + e^2) + S_if) / (4 k T R sum G^2)
+    """
+    rf_psd = _checks.finite_array(rf_input_psd, "rf_input_psd")
+    gains = np.abs(_checks.finite_array(sideband_gains, "sideband_gains"))
+    if rf_psd.shape != (2,) or gains.shape != (2,):
+        raise MeasurementError(
+            f"two sidebands needed, got shapes {rf_psd.shape} and {gains.shape}"
+        )
+    if np.any(rf_psd < 0):
+        raise MeasurementError("negative noise PSD at a sideband")
+    if_psd = _checks.finite_number(if_output_psd, "if_output_psd")
+    if if_psd < 0:
+        raise MeasurementError("negative IF noise PSD")
+    r_source = _checks.positive_number(r_source, "r_source")
+    temperature = _checks.positive_number(temperature, "temperature")
+
+    source = 4.0 * BOLTZMANN * temperature * r_source
+    power_gain = np.sum(gains**2)
+    if power_gain == 0:
+        raise MeasurementError("no conversion gain at either sideband")
+    total = np.sum(gains**2 * (source + rf_psd)) + if_psd
+    return db10(total / (source * power_gain))
+
+
 def iip3_dbm(p_in_dbm, p_fund_dbm, p_im3_dbm):
     """Input intercept from a two-tone test at p_in_dbm a tone."""
     p_in_dbm = _checks.finite_number(p_in_dbm, "p_in_dbm")

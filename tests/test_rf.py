@@ -7,6 +7,7 @@ from anise.rf import (
     cascade_iip3_dbm,
     db10,
     db20,
+    dsb_noise_figure_db,
     iip3_dbm,
     noise_figure_db,
     s11,
@@ -94,6 +95,39 @@ def test_noise_figure():
     for bad in (-1e-18, np.nan, np.inf):
         with pytest.raises(MeasurementError):
             noise_figure_db(bad, r_source)
+
+
+def test_dsb_noise_figure():
+    source = 4 * K_T0 * 100.0
+    # IF noise worth the source through both sidebands doubles the output noise
+    assert dsb_noise_figure_db([0.0, 0.0], [10.0, 10.0], 200 * source, 100.0) == pytest.approx(
+        10 * np.log10(2.0), abs=1e-9
+    )
+    assert dsb_noise_figure_db([source, source], [10.0, 10.0], 0.0, 100.0) == pytest.approx(
+        10 * np.log10(2.0), abs=1e-9
+    )
+    # each sideband's noise goes with its own gain
+    assert dsb_noise_figure_db([10 * source, 0.0], [1.0, 3.0], 0.0, 100.0) == pytest.approx(
+        10 * np.log10(2.0), abs=1e-9
+    )
+    assert dsb_noise_figure_db([0.0, 0.0], [-5.0, 5.0], 50 * source, 100.0) == pytest.approx(
+        10 * np.log10(2.0), abs=1e-9
+    )
+
+
+@pytest.mark.parametrize("rf_psd, gains, if_psd", [
+    ([0.0], [10.0], 0.0),
+    ([0.0, 0.0], [10.0, 10.0, 10.0], 0.0),
+    ([0.0, -1e-18], [10.0, 10.0], 0.0),
+    ([0.0, 0.0], [10.0, 10.0], -1e-18),
+    ([0.0, np.nan], [10.0, 10.0], 0.0),
+    ([0.0, 0.0], [0.0, 0.0], 1e-18),
+    ([0.0, 0.0], [10.0, 10.0], None),
+    ("noise", [10.0, 10.0], 0.0),
+])
+def test_dsb_noise_figure_refuses(rf_psd, gains, if_psd):
+    with pytest.raises(MeasurementError):
+        dsb_noise_figure_db(rf_psd, gains, if_psd, 100.0)
 
 
 def test_iip3_from_two_tones():

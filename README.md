@@ -84,7 +84,7 @@ The rule script reads the top cell of each file, flattened, on a 1 nm grid, with
 
 ## Open items
 
-`signoff/pending` lists every row not met, with its figure and reason, and every part of the specification not built yet (the Verilog-A model and its rows, the chain noise estimate, and the plateau fault). `doc/design_review.rst` holds the review table, `doc/failures.md` the design failures met so far, each with its cause and fix, and `doc/recorded_runs.md` the runs made once outside CI.
+`signoff/pending` lists every row not met, with its figure and reason, and every part of the specification not built yet (the Verilog-A model and its rows, and the plateau fault). `doc/design_review.rst` holds the review table, `doc/failures.md` the design failures met so far, each with its cause and fix, and `doc/recorded_runs.md` the runs made once outside CI.
 
 ## Layout of the project
 
