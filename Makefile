@@ -7,7 +7,7 @@ PYTHON ?= python3
 DRAWN := lna mixer
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists schematics layout chain twotone crossings check test rules signoff pending plots clean
+.PHONY: all netlists schematics layout model chain twotone crossings check test rules signoff pending plots clean
 
 all: netlists chain
 
@@ -29,6 +29,13 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/mend_rppd.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	test -s $@
 	klayout -b -r layout/mend_rppd.py -rd gds=$@ || { rm -f $@; exit 1; }
+
+# the behavioural model, compiled for ngspice
+model: build/model/frontend.osdi
+
+build/model/frontend.osdi: model/frontend.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 chain: netlists
 	signoff sim signoff/anise.toml chain --corner tt
@@ -55,7 +62,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; the wall time goes into the log
-signoff: netlists layout
+signoff: netlists layout model
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  start=$$(date +%s); \

@@ -1,0 +1,274 @@
+"""Behavioural model of the chain: block fits at this corner, then the model's two-tone and gain against the transistors."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from anise import linearity, rf, waves
+from anise.errors import MeasurementError
+from anise.report import emit
+
+ROOT = Path.cwd()
+RUN = Path(os.environ["SIGNOFF_DIR"])
+OSDI = ROOT / "build" / "model" / "frontend.osdi"
+KIT_OSDI = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+SOURCE = 100.0
+FOUR_OVER_PI = 4 / math.pi
+
+# windows: whole periods of every tone and product in each
+LNA_TONES = (2.46e9, 2.48e9)
+LNA_START, LNA_WINDOW = 15e-9, 50e-9
+MIXER_TONES = (2.480e9, 2.490e9)
+LO = 2.45e9
+MIXER_START, MIXER_WINDOW = 50e-9, 100e-9
+MODEL_START, MODEL_WINDOW = 50e-9, 1e-6
+GAIN_START = 150e-9
+
+LNA_LEVELS = ("-44", "-38")
+MIXER_LEVELS = ("6m", "12m", "-12m")
+MODEL_LEVELS = ("-50", "-44")
+
+
+class SimulationError(Exception):
+    pass
+
+
+def prepare():
+    for deck in (ROOT / "benches" / "model").glob("*.sp"):
+        shutil.copy(deck, RUN / deck.name)
+    for name in ("spice/coil.spice", "spice/frontend.spice", "benches/ports.spice"):
+        shutil.copy(ROOT / name, RUN / Path(name).name)
+    for variable, name in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice")):
+        text = Path(os.environ[variable]).read_text()
+        if not text.strip():
+            raise SimulationError(f"{variable} names an empty file")
+        (RUN / name).write_text(text)
+    if not OSDI.is_file():
+        raise SimulationError(f"{OSDI} is missing: run make model")
+
+    osdi = [KIT_OSDI / name for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    osdi.append(OSDI)
+    for path in osdi:
+        if not path.is_file():
+            raise SimulationError(f"{path} is missing")
+    lines = ["set num_threads=1", "set ngbehavior=hsa"] + [f"osdi {path}" for path in osdi]
+    (RUN / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def simulate(deck, outputs):
+    log = RUN / (Path(deck).stem + ".log")
+    with open(log, "w") as stream:
+        status = subprocess.run(["ngspice", "-b", deck], cwd=RUN, stdout=stream, stderr=subprocess.STDOUT).returncode
+    # ngspice exits 0 after errors inside .control, so the log is read too
+    errors = [line for line in log.read_text(errors="replace").splitlines() if re.search(r"\berror\b", line, re.I)]
+    if status != 0 or errors:
+        raise SimulationError(f"{deck}: ngspice exit {status}; {errors[:3]}")
+    for name in outputs:
+        path = RUN / name
+        if not path.is_file() or path.stat().st_size == 0:
+            raise SimulationError(f"{deck} wrote no {name}")
+
+
+def read_ac(name, frequency):
+    table = waves.read_table(RUN / name)
+    index = int(np.argmin(abs(table["frequency"] - frequency)))
+    if abs(table["frequency"][index] - frequency) > 1e-3 * frequency:
+        raise MeasurementError(f"{name} has no point at {frequency:.6g} Hz")
+    return table, index
+
+
+def phasors(table, signal, frequencies, start, window):
+    time = table["time"]
+    return [waves.phasor(time, signal, f, start, round(f * window)) for f in frequencies]
+
+
+def two_tone_fit(files, drive, output, frequencies, start, window):
+    """Signed input amplitude a tone and the output's cubic over the levels.
+
+    frequencies holds the input tone, then the output's tones and products. A
+    level whose tones are inverted reads as a negative amplitude.
+    """
+    amplitudes, lower, upper, low, high, reference = [], [], [], [], [], None
+    for name in files:
+        table = waves.read_table(RUN / name)
+        (tone,) = phasors(table, drive(table), frequencies[:1], start, window)
+        outputs = phasors(table, output(table), frequencies[1:], start, window)
+        reference = tone if reference is None else reference
+        amplitudes.append(math.copysign(abs(tone), (tone / reference).real))
+        for collected, value in zip((lower, upper, low, high), outputs):
+            collected.append(value)
+    gain, a3, cosine = linearity.cubic_from_two_tone(amplitudes, lower, upper, low, high)
+    return np.array(amplitudes), gain, a3, cosine
+
+
+def difference(table, positive, negative):
+    return table[positive] - table[negative]
+
+
+def fit_lna():
+    files = [f"lna_tones_{level}" for level in LNA_LEVELS]
+    f1, f2 = LNA_TONES
+    amplitudes, gain, a3, cosine = two_tone_fit(
+        files,
+        lambda table: difference(table, "v(rf_p)", "v(rf_n)"),
+        lambda table: difference(table, "v(lna_p)", "v(lna_n)"),
+        [f1, f1, f2, 2 * f1 - f2, 2 * f2 - f1], LNA_START, LNA_WINDOW)
+
+    # source to pins at the lowest level sets the model's input resistance
+    table = waves.read_table(RUN / files[0])
+    (pins,) = phasors(table, difference(table, "v(rf_p)", "v(rf_n)"), [f1], LNA_START, LNA_WINDOW)
+    (source,) = phasors(table, difference(table, "v(rf_src_p)", "v(rf_src_n)"), [f1], LNA_START, LNA_WINDOW)
+    ratio = abs(pins / source)
+
+    # the current probe pulls out of out_p, so the impedance is -V
+    table, index = read_ac("lna_zout.txt", f1)
+    impedance = -complex(table["zr"][index], table["zi"][index])
+    resistance, _, pole = linearity.pole_from_impedance(f1, impedance)
+    return dict(gain=gain, a3=a3, cosine=cosine, ratio=ratio, resistance=resistance, pole=pole,
+                top=float(np.max(abs(amplitudes))))
+
+
+def fit_mixer():
+    files = [f"mixer_tones_{level}" for level in MIXER_LEVELS]
+    f1, f2 = MIXER_TONES
+    intermediate = [abs(f - LO) for f in (f1, f2, 2 * f1 - f2, 2 * f2 - f1)]
+    amplitudes, gain, a3, cosine = two_tone_fit(
+        files,
+        lambda table: difference(table, "v(in_p)", "v(in_n)"),
+        lambda table: difference(table, "v(mix_p)", "v(mix_n)"),
+        [f1] + intermediate, MIXER_START, MIXER_WINDOW)
+
+    # RF pair current a side from its coils, switch current as coil less bleeder
+    switch = []
+    for name in files:
+        table = waves.read_table(RUN / name)
+        time = table["time"]
+        for side, probe in (("1", "i(vblp)"), ("2", "i(vbln)")):
+            coil = waves.average(time, table[f"l.xlm{side}.l1#branch"], MIXER_START, MIXER_START + MIXER_WINDOW)
+            bleeder = -waves.average(time, table[probe], MIXER_START, MIXER_START + MIXER_WINDOW)
+            switch.append(coil - bleeder)
+    table = waves.read_table(RUN / files[0])
+    current = (table["l.xlm1.l1#branch"] - table["l.xlm2.l1#branch"]) / 2
+    drive = difference(table, "v(in_p)", "v(in_n)")
+    (current,) = phasors(table, current, [f1], MIXER_START, MIXER_WINDOW)
+    (drive,) = phasors(table, drive, [f1], MIXER_START, MIXER_WINDOW)
+    transconductance = abs(current) / abs(drive)
+
+    # output impedance and the follower's gain at the IF; the loads carry the
+    # fitted tone's current at 30 MHz, so the gain at 10 MHz follows their impedance
+    table, index = read_ac("mixer_ac.txt", 10e6)
+    impedance = -complex(table["zr"][index], table["zi"][index])
+    resistance, _, pole = linearity.pole_from_impedance(10e6, impedance)
+    follower = abs(complex(table["fr"][index], table["fi"][index]))
+    table, tone = read_ac("mixer_ac.txt", intermediate[0])
+    scale = abs(impedance) / abs(complex(table["zr"][tone], table["zi"][tone]))
+    return dict(gain=gain * scale, a3=a3 * scale, cosine=cosine, transconductance=transconductance, switch=min(switch),
+                resistance=resistance, impedance=abs(impedance), pole=pole, follower=follower,
+                top=float(np.max(abs(amplitudes))))
+
+
+def write_parameters(lna, mixer):
+    # the model's cubic sits ahead of its pole, so both are scaled up by it
+    lift = abs(1 + 1j * LNA_TONES[0] / lna["pole"])
+    rin = SOURCE * lna["ratio"] / (1 - lna["ratio"])
+    eta = mixer["gain"] / (FOUR_OVER_PI * mixer["transconductance"] * mixer["impedance"] / 2)
+    gm3 = mixer["transconductance"] * mixer["a3"] / mixer["gain"]
+    lines = [
+        f"* model parameters at {os.environ['SIGNOFF_CORNER']}, written by benches/model.py",
+        f".model lna_model anise_lna rin={rin:.6g} a1={lna['gain'] * lift:.6g} a3={lna['a3'] * lift:.6g}"
+        f" rout={lna['resistance'] / 2:.6g} fpole={lna['pole']:.6g}",
+        f".model mixer_model anise_mixer gm1={mixer['transconductance']:.6g} gm3={gm3:.6g}"
+        f" isw={mixer['switch']:.6g} eta={eta:.6g} rload={mixer['resistance'] / 2:.6g} fpole={mixer['pole']:.6g}",
+        f".model follower_model anise_follower gain={mixer['follower']:.6g}",
+    ]
+    (RUN / "parameters.spice").write_text("\n".join(lines) + "\n")
+    return rin, eta
+
+
+def chain_gain(name):
+    table = waves.read_table(RUN / name)
+    time = table["time"]
+    pins = waves.phasor(time, difference(table, "v(rf_p)", "v(rf_n)"), 2.46e9, GAIN_START, 246)
+    output = waves.phasor(time, difference(table, "v(if_p)", "v(if_n)"), 10e6, GAIN_START, 1)
+    return rf.db20(abs(output) / abs(pins))
+
+
+def model_intercept():
+    """The least intercept of both products at both levels, and the IM3 slope between the levels."""
+    intercepts, slopes, previous = [], [], None
+    for level in MODEL_LEVELS:
+        table = waves.read_table(RUN / f"model_tones_{level}")
+        source = difference(table, "v(rf_src_p)", "v(rf_src_n)")
+        output = difference(table, "v(if_p)", "v(if_n)")
+        (emf,) = phasors(table, source, [2.460e9], MODEL_START, MODEL_WINDOW)
+        lower, upper, low, high = phasors(table, output, [10e6, 11e6, 9e6, 12e6], MODEL_START, MODEL_WINDOW)
+        p_in = rf.available_power_dbm(abs(emf), SOURCE)
+        fundamental = rf.db20((abs(lower) + abs(upper)) / 2)
+        product = rf.db20(math.sqrt(abs(low) * abs(high)))
+        intercepts += [rf.iip3_dbm(p_in, fundamental, rf.db20(abs(low))), rf.iip3_dbm(p_in, fundamental, rf.db20(abs(high)))]
+        if previous is not None:
+            slopes.append((product - previous[1]) / (p_in - previous[0]))
+        previous = (p_in, product)
+    # IM3 grows faster than 3 dB per dB once the peaks near the switch current
+    return rf.worst(intercepts, "min")[0], slopes[0]
+
+
+def main():
+    prepare()
+    simulate("lna.sp", ["lna_zout.txt"] + [f"lna_tones_{level}" for level in LNA_LEVELS])
+    simulate("mixer.sp", ["mixer_ac.txt"] + [f"mixer_tones_{level}" for level in MIXER_LEVELS])
+    lna = fit_lna()
+    mixer = fit_mixer()
+
+    # the fit must stay 6 dB under the one-tone cutoff with both tones at their peak
+    cutoff = mixer["switch"] / mixer["transconductance"]
+    if 2 * mixer["top"] > cutoff / 2:
+        raise MeasurementError(f"the mixer's fit reaches {2 * mixer['top'] * 1e3:.1f} mV against a cutoff of {cutoff * 1e3:.1f} mV")
+
+    rin, eta = write_parameters(lna, mixer)
+    simulate("gain.sp", ["model_gain.txt"])
+    simulate("twotone.sp", [f"model_tones_{level}" for level in MODEL_LEVELS])
+    simulate("chain.sp", ["chain_gain.txt"])
+
+    # blocks referred to the pins, as if matched to 100 ohm
+    lna_iip3 = linearity.matched_dbm(linearity.intercept_amplitude(lna["gain"], lna["a3"]))
+    mixer_iip3 = linearity.matched_dbm(linearity.intercept_amplitude(mixer["gain"], mixer["a3"]) / lna["gain"])
+    cascade = rf.cascade_iip3_dbm([lna_iip3, mixer_iip3])
+    mismatch = rf.db20(2 * lna["ratio"])
+    emit("lna_gain_db", rf.db20(lna["gain"]))
+    emit("lna_iip3_pins_dbm", lna_iip3)
+    emit("lna_im3_cosine", lna["cosine"])
+    emit("mixer_gain_db", rf.db20(mixer["gain"]))
+    emit("mixer_im3_cosine", mixer["cosine"])
+    emit("mixer_iip3_pins_dbm", mixer_iip3)
+    emit("cascade_iip3_pins_dbm", cascade)
+    emit("cascade_iip3_dbm", cascade - mismatch)
+    emit("switch_current_min_ma", mixer["switch"] * 1e3)
+    emit("cutoff_pins_dbm", linearity.matched_dbm(cutoff / lna["gain"]))
+    emit("rf_pair_gm_ms", mixer["transconductance"] * 1e3)
+    emit("commutation_share", eta)
+    emit("follower_gain_db", rf.db20(mixer["follower"]))
+    emit("input_resistance_ohm", rin)
+
+    iip3, slope = model_intercept()
+    model = chain_gain("model_gain.txt")
+    transistors = chain_gain("chain_gain.txt")
+    emit("im3_slope", slope)
+    emit("iip3_dbm", iip3)
+    emit("model_gain_db", model)
+    emit("chain_gain_db", transistors)
+    emit("gain_error_db", abs(model - transistors))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasurementError, OSError, KeyError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,33 @@
+* model two-tone: the behavioural front end with this corner's parameters, tones at 2.460 and 2.461 GHz
+.include parameters.spice
+.include ports.spice
+
+* prf is the power available from 100 ohm differential, a tone
+.param prf=-44
+.param vrf={sqrt(8*100*1e-3*10**(prf/10))/2}
+VRFP1 rf_src_p rf_mid_p dc 0 sin(0 {vrf} 2.460e9)
+VRFP2 rf_mid_p 0 dc 0 sin(0 {vrf} 2.461e9)
+VRFN1 rf_src_n rf_mid_n dc 0 sin(0 {-vrf} 2.460e9)
+VRFN2 rf_mid_n 0 dc 0 sin(0 {-vrf} 2.461e9)
+RRFP rf_src_p rf_p 50
+RRFN rf_src_n rf_n 50
+
+NLNA rf_p rf_n lna_p lna_n lna_model
+NMIX lna_p lna_n lo_p lo_n mix_p mix_n mixer_model
+NBUF mix_p mix_n if_p if_n follower_model
+XLO lo_p lo_n lo_drive
+XIF if_p if_n if_load
+
+* the model has no coupling to settle, so the 1 us window opens at 50 ns
+.control
+set wr_singlescale
+set wr_vecnames
+save v(rf_src_p) v(rf_src_n) v(rf_p) v(rf_n) v(if_p) v(if_n)
+foreach level -50 -44
+  alterparam prf = $level
+  reset
+  tran 10p 1.05u 0 10p
+  wrdata model_tones_$level v(rf_src_p) v(rf_src_n) v(rf_p) v(rf_n) v(if_p) v(if_n)
+end
+.endc
+.end
