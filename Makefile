@@ -78,7 +78,8 @@ pending:
 rules: layout
 	$(PYTHON) layout/rules.py $(DRAWN:%=build/layout/%.gds)
 
-plots: netlists
+# from the last whole run (build/signoff/anise) and the two-tone record
+plots: model
 	$(PYTHON) doc/plots.py
 
 clean:

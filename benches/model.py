@@ -31,7 +31,7 @@ MODEL_START, MODEL_WINDOW = 50e-9, 1e-6
 GAIN_START = 150e-9
 
 LNA_LEVELS = ("-44", "-38")
-MIXER_LEVELS = ("6m", "12m", "-12m")
+MIXER_LEVELS = ("4m", "8m", "-8m")
 MODEL_LEVELS = ("-50", "-44")
 
 

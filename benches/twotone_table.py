@@ -6,32 +6,26 @@ from collections import defaultdict
 from pathlib import Path
 
 from anise.errors import MeasurementError
+from anise.report import read_figures
 
 FIGURES = ("p_in_dbm", "gain_db", "fund_db", "im3_low_db", "im3_high_db", "iip3_low_dbm", "iip3_high_dbm")
 FOLDER = re.compile(r"(?P<corner>\w+?)_prf_(?P<level>-?[\d.]+)$")
 
 
-def read_figures(path):
-    values = {}
-    for line in path.read_text().splitlines():
-        name, _, value = line.partition(" = ")
-        if name in FIGURES:
-            values[name] = float(value)
-    missing = [name for name in FIGURES if name not in values]
-    if missing:
-        raise MeasurementError(f"{path}: no {', '.join(missing)}")
-    return values
-
-
-def main(top):
+def records(top):
+    """Figures of each two-tone run, by corner and then by level."""
     runs = defaultdict(dict)
     for folder in sorted(Path(top).iterdir()):
         match = FOLDER.match(folder.name)
-        if not match:
-            continue
-        runs[match["corner"]][float(match["level"])] = read_figures(folder / "post.log")
+        if match:
+            runs[match["corner"]][float(match["level"])] = read_figures(folder / "post.log", FIGURES)
     if not runs:
         raise MeasurementError(f"{top}: no two-tone runs")
+    return runs
+
+
+def main(top):
+    runs = records(top)
 
     print("| corner | tone (dBm) | gain (dB) | IIP3 from 9 MHz (dBm) | IIP3 from 12 MHz (dBm) | IM3 slope | fundamental slope |")
     print("| --- | --- | --- | --- | --- | --- | --- |")

@@ -1,27 +1,55 @@
-"""Write doc/datasheet.md and the README's results table from the last whole run.
+"""Write the generated tables of doc/datasheet.md and the README's results table.
 
-Usage: python3 doc/datasheet.py [RUN_FOLDER], by default build/signoff/anise.
+Usage: python3 doc/datasheet.py [RUN_FOLDER [TWOTONE_FOLDER]], by default
+build/signoff/anise and the folder that `make twotone` leaves.
 
-Reads build/signoff/anise/ as `signoff run signoff/anise.toml` left it:
-spec/values.csv (every row's value at every corner and sample), spec/table.md
-(the worst of each row) and each bench's post.log at each corner (every
-figure that a bench prints). The LNA and mixer are extracted in that run and the
-bias cell and IF buffer are schematic netlists, which signoff labels "schematic";
-the script stops if a row says otherwise or if a file is missing.
+Reads spec/values.csv and spec/table.md as `signoff run signoff/anise.toml`
+left them, the model bench's log at each corner, and the two-tone record. The
+LNA and mixer are extracted in that run and the bias cell and IF buffer are
+schematic netlists, which signoff labels "schematic"; the script stops if a row
+says otherwise or if a file is missing.
 """
 
 import csv
-import re
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import twotone_table  # noqa: E402
+from anise.errors import MeasurementError  # noqa: E402
+from anise.report import read_figures  # noqa: E402
+
 RUN = Path(sys.argv[1]).resolve() if len(sys.argv) > 1 else ROOT / "build/signoff/anise"
+RECORDS = Path(sys.argv[2]).resolve() if len(sys.argv) > 2 else \
+    ROOT / "build/signoff/twotone.sim.twotone/spec/twotone"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_rbcs", "ff_hot_rbcs"]
-BEGIN = "<!-- results: written by doc/datasheet.py from the last whole signoff run -->"
-END = "<!-- end of results -->"
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+
+# the specification's rows in the datasheet, with what each is and where it comes from
+CHARACTERISTICS = [
+    ("conv_gain", "conversion gain", "extracted core"),
+    ("s11", "S11, 2.25 to 2.65 GHz", "extracted core"),
+    ("nf_lna", "LNA noise figure at 2.45 GHz", "extracted core"),
+    ("nf_dsb", "chain DSB noise figure (estimate)", "estimate"),
+    ("iip3", "IIP3, tones at 2.460 and 2.461 GHz", "model"),
+    ("model_agreement", "model against transistors, gain", "model and extracted core"),
+    ("supply_rejection", "rejection of 20 mV supply ripple at 10 MHz", "extracted core"),
+    ("power", "supply power", "extracted core"),
+    ("startup_current", "supply current after start-up", "extracted core"),
+    ("startup_time", "start-up time", "extracted core"),
+]
+
+MARKERS = {
+    "results": ("<!-- results: written by doc/datasheet.py from the last whole signoff run -->",
+                "<!-- end of results -->"),
+    "characteristics": ("<!-- characteristics: written by doc/datasheet.py from the last whole signoff run -->",
+                        "<!-- end of characteristics -->"),
+    "intercepts": ("<!-- intercepts: written by doc/datasheet.py from the last whole signoff run "
+                   "and the two-tone record -->", "<!-- end of intercepts -->"),
+}
 
 
 def fail(message):
@@ -29,10 +57,10 @@ def fail(message):
 
 
 def rows():
-    """Specification rows in the order of the configuration, with their limits."""
+    """Specification rows in the order of the configuration, with their limits and units."""
     config = tomllib.loads((ROOT / "signoff/anise.toml").read_text())
     limits = tomllib.loads((ROOT / "signoff/anise.limits.toml").read_text())
-    found = []
+    found = {}
     for spec in limits["spec"] + config["spec"]:
         if "min" in spec and "max" in spec:
             limit = f"{spec['min']:g} to {spec['max']:g}"
@@ -42,7 +70,7 @@ def rows():
             limit = f"at most {spec['max']:g}"
         else:
             fail(f"row {spec['name']} has no bound")
-        found.append((spec["name"], limit, spec.get("unit", "")))
+        found[spec["name"]] = (limit, spec.get("unit", ""), spec.get("stretch", False))
     return found
 
 
@@ -65,117 +93,85 @@ def worst_table(specs):
     if not path.is_file():
         fail(f"{path} is missing")
     lines = [line for line in path.read_text().splitlines() if line.startswith("|")][2:]
-    names = [name for name, _, _ in specs]
-    if len(lines) != len(names):
-        fail(f"{path} has {len(lines)} rows, the configuration {len(names)}")
+    if len(lines) != len(specs):
+        fail(f"{path} has {len(lines)} rows, the configuration {len(specs)}")
     worst = {}
-    for name, line in zip(names, lines):
+    for name, line in zip(specs, lines):
         cells = [cell.strip() for cell in line.strip("|").split("|")]
         worst[name] = (cells[2], cells[4], cells[7])
     return worst
 
 
-def printed(bench, corner):
-    path = RUN / f"spec/{bench}/{corner}/post.log"
-    if not path.is_file():
-        fail(f"{path} is missing")
-    figures = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    if not figures:
-        fail(f"{path} holds no figure")
-    return figures
-
-
 def results_table(specs, worst):
     lines = ["| row | limit | worst | where | status |", "| --- | --- | --- | --- | --- |"]
-    for name, limit, unit in specs:
+    for name, (limit, unit, _) in specs.items():
         value, where, status = worst[name]
         value = f"{value} {unit}".strip() if value else "not measured"
         lines.append(f"| {name} | {limit} {unit}".rstrip() + f" | {value} | {where or '-'} | {status} |")
     return "\n".join(lines)
 
 
-def corner_table(specs, table):
-    lines = ["| row | unit | " + " | ".join(CORNERS) + " |", "| --- | --- |" + " --- |" * len(CORNERS)]
-    for name, _, unit in specs:
-        entries = table.get(name, [])
-        cells = []
-        for corner in CORNERS:
-            found = [value for where, value in entries if where == corner or where.startswith(corner + " sample")]
-            if not found:
-                cells.append("-")
-            elif len(found) == 1:
-                cells.append(f"{found[0]:.4g}")
-            else:
-                cells.append(f"{min(found):.4g} to {max(found):.4g} ({len(found)} samples)")
-        lines.append(f"| {name} | {unit} | " + " | ".join(cells) + " |")
+def characteristics(specs, table):
+    lines = ["| parameter | row | min | typ | max | unit | limit | from | run |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for name, words, source in CHARACTERISTICS:
+        limit, unit, stretch = specs[name]
+        entries = table.get(name)
+        if not entries:
+            fail(f"row {name} has no value in {RUN / 'spec/values.csv'}")
+        every = [value for _, value in entries]
+        typical = [value for where, value in entries if where == "tt" or where.startswith("tt sample")]
+        typ = f"{typical[0]:.4g}" if len(typical) == 1 else "-"
+        if len(every) == len(typical):
+            low = high = "-"
+        else:
+            low, high = f"{min(every):.4g}", f"{max(every):.4g}"
+        limit = f"{limit} (stretch)" if stretch else limit
+        lines.append(f"| {words} | {name} | {low} | {typ} | {high} | {unit} | {limit} | {source} | sign-off |")
     return "\n".join(lines)
 
 
-def bench_tables():
-    parts = []
-    for bench in ["chain", "sparam", "noise", "headroom", "plateau", "startup"]:
-        figures = {corner: printed(bench, corner) for corner in CORNERS}
-        names = list(figures["tt"])
-        lines = [f"### {bench}", "", "| figure | " + " | ".join(CORNERS) + " |",
-                 "| --- |" + " --- |" * len(CORNERS)]
-        for name in names:
-            lines.append(f"| {name} | " + " | ".join(
-                f"{figures[corner][name]:.4g}" if name in figures[corner] else "-" for corner in CORNERS) + " |")
-        parts.append("\n".join(lines))
-    return "\n\n".join(parts)
+def intercepts():
+    try:
+        records = twotone_table.records(RECORDS)
+    except (MeasurementError, OSError) as error:
+        fail(f"two-tone record: {error}")
+    lines = ["| corner | model IIP3 (dBm) | record at -50 dBm | record at -44 dBm | model less record (dB) | "
+             "LNA at the pins (dBm) | mixer at the pins (dBm) | cascade (dBm) |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for corner in CORNERS:
+        try:
+            model = read_figures(RUN / f"spec/model/{corner}/command.log",
+                                 ["iip3_dbm", "lna_iip3_pins_dbm", "mixer_iip3_pins_dbm", "cascade_iip3_dbm"])
+        except MeasurementError as error:
+            fail(str(error))
+        if corner not in records or sorted(records[corner]) != [-50.0, -44.0]:
+            fail(f"the two-tone record has no runs at -50 and -44 dBm at {corner}")
+        record = [min(records[corner][level]["iip3_low_dbm"], records[corner][level]["iip3_high_dbm"])
+                  for level in (-50.0, -44.0)]
+        lines.append(f"| {corner} | {model['iip3_dbm']:.2f} | {record[0]:.2f} | {record[1]:.2f} | "
+                     f"{model['iip3_dbm'] - min(record):+.2f} | {model['lna_iip3_pins_dbm']:.1f} | "
+                     f"{model['mixer_iip3_pins_dbm']:.1f} | {model['cascade_iip3_dbm']:.2f} |")
+    return "\n".join(lines)
+
+
+def fill(path, key, body):
+    begin, end = MARKERS[key]
+    text = path.read_text()
+    if text.count(begin) != 1 or text.count(end) != 1:
+        fail(f"{path.name} needs one pair of {key} markers")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    path.write_text(f"{head}{begin}\n{body}\n{end}{tail}")
 
 
 def main():
     specs = rows()
     table = values()
-    summary = results_table(specs, worst_table(specs))
-
-    readme = ROOT / "README.md"
-    text = readme.read_text()
-    if text.count(BEGIN) != 1 or text.count(END) != 1:
-        fail("README.md needs one pair of results markers")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    readme.write_text(f"{head}{BEGIN}\n{summary}\n{END}{tail}")
-
-    sheet = f"""# anise-downmix datasheet
-
-Written by doc/datasheet.py from the last whole run of `signoff run signoff/anise.toml`
-(build/signoff/anise). The LNA and mixer cores are drawn and extracted with capacitance only;
-the bias cell and IF buffer are schematic netlists (junction areas from the kit's models,
-estimated wire loads); coils have Q = 10. No figure is from the model, which is not built yet.
-Corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C), ff_cold (1.32 V,
--40 C), and the crossings ss_hot_rbcs and ff_hot_rbcs (slow or fast transistors with bcs
-passives, 1.08 V, 125 C). supply_rejection has 8 mismatch samples at each of its four corners,
-the rows named *_mismatch 8 samples at each of theirs.
-
-## Rows at every corner
-
-{corner_table(specs, table)}
-
-## Figures that the benches print
-
-Each bench's post script prints more than its rows; these are the values at each corner.
-The psrr bench's per-sample figures are in its run folders.
-
-{bench_tables()}
-
-## Plateau of the RF device
-
-![gm of the degenerated RF device against Vgs at four corners, vb_rf marked](plateau.png)
-
-doc/plateau.png is drawn by doc/plots.py (`make plots`) from fresh plateau runs of the schematic.
-
-## Layout
-
-The drawn LNA and mixer cores, their matching, strap currents and extracted capacitance are in
-doc/layout.md.
-"""
-    (ROOT / "doc/datasheet.md").write_text(sheet)
+    fill(ROOT / "README.md", "results", results_table(specs, worst_table(specs)))
+    sheet = ROOT / "doc/datasheet.md"
+    fill(sheet, "characteristics", characteristics(specs, table))
+    fill(sheet, "intercepts", intercepts())
 
 
 if __name__ == "__main__":

@@ -70,9 +70,13 @@ that is still open is on ``signoff/pending``.
      - An RF swing above the switch current turns the pair off; a cubic fitted across that cutoff
        reads clipping as third order.
      - medium
-     - Model to be fitted at least 6 dB below the cutoff, two-tone at -41 dBm a tone or less.
-     - the transistor two-tone record (`make twotone`, -50 and -44 dBm a tone, every corner, in
-       the recorded runs); the model bench is not built yet (pending)
+     - The model bench fits each block from two tones whose combined peak stays at least 6 dB
+       under the cutoff (the bench stops otherwise), and the model limits the RF current at the
+       switch current. Its two-tone runs at -50 and -44 dBm a tone.
+     - model bench at every corner (row iip3), which prints the least switch current of its fits
+       (switch_current_min_ma) and the cutoff referred to the pins (cutoff_pins_dbm); the model's
+       intercept beside the transistor record (`make twotone`, same tones and levels, cores
+       extracted) at every corner in the datasheet: MODEL_VS_RECORD
    * - R7
      - psrr and the extracted runs would take far longer than the CI budget.
      - high
@@ -89,8 +93,10 @@ that is still open is on ``signoff/pending``.
      - The IIP3 table gave the mixer's share as -11 dBm instead of -13.5 dBm.
      - low
      - Table corrected.
-     - unit test of the cascade formula in tests/test_rf.py; the model bench that prints each block's
-       IIP3 is not built yet (pending)
+     - unit test of the cascade (tests/test_linearity.py and tests/test_rf.py: -8 and -13.5 dBm
+       give -14.58 dBm in both orders); the model bench prints each block's intercept referred to
+       the pins (lna_iip3_pins_dbm, mixer_iip3_pins_dbm) and their cascade (cascade_iip3_dbm),
+       in the datasheet at every corner: BLOCK_FIGURES
    * - S1
      - The supply-rejection window opened one IF-coupling time constant after the LO starts, so the
        decaying output offset could read as ripple and pass a true miss.

@@ -1,7 +1,18 @@
-"""Datasheet plots, drawn from fresh signoff simulations of the schematic."""
+"""Datasheet plots from the last whole signoff run and the recorded two-tone runs.
 
+Usage: python3 doc/plots.py [RUN_FOLDER [TWOTONE_FOLDER]], by default
+build/signoff/anise and the folder that `make twotone` leaves. The behavioural
+model is swept over input power with the parameters that the run's model bench
+fitted at each corner.
+"""
+
+import math
+import os
+import re
+import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import matplotlib
@@ -12,28 +23,30 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from anise import analysis, waves  # noqa: E402
+import twotone_table  # noqa: E402
+from anise import analysis, rf, waves  # noqa: E402
 
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+RUN = Path(sys.argv[1]).resolve() if len(sys.argv) > 1 else ROOT / "build/signoff/anise"
+RECORDS = Path(sys.argv[2]).resolve() if len(sys.argv) > 2 else \
+    ROOT / "build/signoff/twotone.sim.twotone/spec/twotone"
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_rbcs", "ff_hot_rbcs"]
+SWEEP = list(range(-60, -19, 4))
+KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
-def simulate(bench, corner):
-    data = ROOT / f"build/signoff/anise.sim.{bench}/spec/{bench}/{corner}/{bench}.txt"
-    data.unlink(missing_ok=True)
-    # signoff sim exits 1 when a row misses, and with --corner it also judges
-    # rows whose corner list leaves this corner out, so only a crash counts here
-    result = subprocess.run(["signoff", "sim", "signoff/anise.toml", bench, "--corner", corner], cwd=ROOT,
-                            stdout=subprocess.DEVNULL)
-    if result.returncode not in (0, 1):
-        sys.exit(f"plots: signoff sim {bench} --corner {corner} exited {result.returncode}")
-    return waves.read_table(data)
+def data(bench, corner, name):
+    path = RUN / "spec" / bench / corner / name
+    if not path.is_file():
+        sys.exit(f"plots: {path} is missing; run signoff run signoff/anise.toml first")
+    return path
 
 
 def plateau():
     figure, axis = plt.subplots(figsize=(6, 4))
     for corner in CORNERS:
-        table = simulate("plateau", corner)
+        table = waves.read_table(data("plateau", corner, "plateau.txt"))
         gate = table["v-sweep"]
         gm, _ = analysis.derivatives(gate, table["id"])
         bias = float(np.mean(table["v(vb_rf)"]))
@@ -41,12 +54,91 @@ def plateau():
         axis.plot([bias], [analysis.value_at(gate, gm, bias) * 1e3], "o", color=line.get_color())
     axis.set_xlabel("Vgs (V)")
     axis.set_ylabel("gm (mS)")
-    axis.set_title("RF device gm, dots at vb_rf (schematic, plateau bench)")
+    axis.set_title("RF device gm, dots at vb_rf (schematic, plateau bench)", fontsize=10)
     axis.grid(True, alpha=0.3)
-    axis.legend()
+    axis.legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(ROOT / "doc/plateau.png", dpi=90)
+    figure.savefig(ROOT / "doc/plateau.png", dpi=80)
+
+
+def s11():
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for corner in CORNERS:
+        table = waves.read_table(data("sparam", corner, "sparam.txt"))
+        impedance = (table["v(rf_p)"] - table["v(rf_n)"]) / table["iin"]
+        axis.plot(table["frequency"] / 1e9, rf.db20(rf.s11(impedance, 100.0)), label=corner)
+    axis.axhline(-7, color="k", linestyle="--", linewidth=1)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("S11 (dB)")
+    axis.set_title("S11 against 100 ohm (LNA extracted, sparam bench)", fontsize=10)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8, ncol=2)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/s11.png", dpi=80)
+
+
+def model_sweep(corner, folder):
+    """Gain and IM3 of the behavioural chain over SWEEP, with this corner's fitted parameters."""
+    for name in ("parameters.spice", "ports.spice", "twotone.sp"):
+        shutil.copy(data("model", corner, name), folder / name)
+    deck = folder / "twotone.sp"
+    levels = " ".join(str(level) for level in SWEEP)
+    text = deck.read_text()
+    if "foreach level -50 -44" not in text:
+        sys.exit("plots: benches/model/twotone.sp no longer sweeps -50 and -44 dBm")
+    deck.write_text(text.replace("foreach level -50 -44", f"foreach level {levels}"))
+    osdi = [Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi" / name for name in KIT_OSDI]
+    osdi.append(ROOT / "build/model/frontend.osdi")
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {path}\n" for path in osdi))
+    result = subprocess.run(["ngspice", "-b", "twotone.sp"], cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0 or re.search(r"\berror\b", result.stdout + result.stderr, re.I):
+        sys.exit(f"plots: the model sweep at {corner} failed")
+
+    sweep = []
+    for level in SWEEP:
+        table = waves.read_table(folder / f"model_tones_{level}")
+        time = table["time"]
+
+        def tone(signal, frequency):
+            return abs(waves.phasor(time, signal, frequency, 50e-9, round(frequency * 1e-6)))
+
+        source = table["v(rf_src_p)"] - table["v(rf_src_n)"]
+        pins = table["v(rf_p)"] - table["v(rf_n)"]
+        output = table["v(if_p)"] - table["v(if_n)"]
+        fundamental = (tone(output, 10e6) + tone(output, 11e6)) / 2
+        product = math.sqrt(tone(output, 9e6) * tone(output, 12e6))
+        sweep.append((rf.available_power_dbm(tone(source, 2.46e9), 100.0),
+                      rf.db20(fundamental / tone(pins, 2.46e9)), rf.db20(product)))
+    return np.array(sweep)
+
+
+def twotone():
+    records = twotone_table.records(RECORDS)
+    figure, (gain_axis, im3_axis) = plt.subplots(1, 2, figsize=(9, 3.8))
+    with tempfile.TemporaryDirectory() as scratch:
+        for corner in CORNERS:
+            folder = Path(scratch) / corner
+            folder.mkdir()
+            sweep = model_sweep(corner, folder)
+            line, = gain_axis.plot(sweep[:, 0], sweep[:, 1], label=corner)
+            im3_axis.plot(sweep[:, 0], sweep[:, 2], color=line.get_color(), label=corner)
+            runs = [records[corner][level] for level in sorted(records[corner])]
+            gain_axis.plot([run["p_in_dbm"] for run in runs], [run["gain_db"] for run in runs], "o",
+                           color=line.get_color())
+            im3_axis.plot([run["p_in_dbm"] for run in runs],
+                          [(run["im3_low_db"] + run["im3_high_db"]) / 2 for run in runs], "o", color=line.get_color())
+    gain_axis.set_ylabel("conversion gain (dB)")
+    im3_axis.set_ylabel("IM3 at the IF output (dBV)")
+    for axis in (gain_axis, im3_axis):
+        axis.set_xlabel("input power a tone (dBm)")
+        axis.grid(True, alpha=0.3)
+    gain_axis.legend(fontsize=7, ncol=2)
+    figure.suptitle("Two tones at 2.460 and 2.461 GHz: model (lines), extracted transistors (dots)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/twotone.png", dpi=80)
 
 
 if __name__ == "__main__":
     plateau()
+    s11()
+    twotone()

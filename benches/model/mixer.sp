@@ -5,7 +5,7 @@
 .include ports.spice
 
 * vtone is a tone's open-circuit amplitude, differential, behind 50 ohm a side
-.param vtone=6m
+.param vtone=4m
 VDD vdd 0 {vdd}
 VRFP1 rf_src_p rf_mid_p dc 0 sin(0 {vtone/2} 2.480e9)
 VRFP2 rf_mid_p 0 dc 0 sin(0 {vtone/2} 2.490e9)
@@ -50,7 +50,7 @@ let fr = real((v(if_p) - v(if_n)) / (v(mix_p) - v(mix_n)))
 let fi = imag((v(if_p) - v(if_n)) / (v(mix_p) - v(mix_n)))
 wrdata mixer_ac.txt zr zi fr fi
 save v(in_p) v(in_n) v(mix_p) v(mix_n) l.xlm1.l1#branch l.xlm2.l1#branch i(vblp) i(vbln)
-foreach level 6m 12m -12m
+foreach level 4m 8m -8m
   alterparam vtone = $level
   reset
   tran 10p 150n 0 10p

@@ -1,132 +1,84 @@
 # anise-downmix datasheet
 
-Written by doc/datasheet.py from the last whole run of `signoff run signoff/anise.toml`
-(build/signoff/anise). The LNA and mixer cores are drawn and extracted with capacitance only;
-the bias cell and IF buffer are schematic netlists (junction areas from the kit's models,
-estimated wire loads); coils have Q = 10. No figure is from the model, which is not built yet.
-Corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C), ff_cold (1.32 V,
--40 C), and the crossings ss_hot_rbcs and ff_hot_rbcs (slow or fast transistors with bcs
-passives, 1.08 V, 125 C). supply_rejection has 8 mismatch samples at each of its four corners,
-the rows named *_mismatch 8 samples at each of theirs.
+anise-downmix is the 2.45 GHz receive front end of the ISM radio in an industrial sensor-node chip, in IHP SG13G2 with 1.2 V sg13_lv devices. It takes a differential RF signal at 2.46 GHz from a 100 ohm source, mixes it with a 2.45 GHz LO and delivers a differential 10 MHz IF. An inductively degenerated cascode LNA (about 16 dB) drives a double-balanced active mixer whose RF pair sits near the top of its gm curve, so that its third-order term is small. A beta-multiplier bias generator with start-up sets every bias line, and AC-coupled source followers buffer the IF. The gate, source and degeneration coils are outside the drawn core, and there is no trim.
 
-## Rows at every corner
+## Pins
 
-| row | unit | tt | ss_hot | ss_cold | ff_cold | ss_hot_rbcs | ff_hot_rbcs |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| conv_gain_tt | dB | 23.19 | - | - | - | - | - |
-| conv_gain | dB | 23.19 | 22.1 | 22.76 | 24.27 | 20.3 | 20.23 |
-| s11 | dB | -11.85 | -12.43 | -11.36 | -11.38 | -12.33 | -12.35 |
-| nf_lna | dB | 2.339 | 3.008 | 2.376 | 1.852 | 2.903 | 2.708 |
-| supply_rejection | dB | 34.25 to 40.91 (8 samples) | 36.01 to 39.83 (8 samples) | 31.34 to 35.95 (8 samples) | 36.03 to 41.92 (8 samples) | - | - |
-| power | mW | 20.99 | - | - | - | - | - |
-| startup_current | mA | 17.25 | 12.83 | 10.81 | 19.09 | 14.21 | 18.51 |
-| startup_time | us | 3.861 | 4.045 | 4.292 | 2.953 | 4.015 | 3.843 |
-| iip3 | dBm | - | - | - | - | - | - |
-| model_agreement | dB | - | - | - | - | - | - |
-| nf_dsb | dB | - | - | - | - | - | - |
-| rf_vds_margin | V | 0.189 | 0.1933 | 0.1322 | 0.3186 | 0.1965 | 0.1841 |
-| switch_vds | V | 0.1803 | 0.22 | 0.1984 | 0.1961 | 0.2607 | 0.1799 |
-| bleeder_vsd | V | 0.454 | 0.3968 | 0.4613 | 0.4299 | 0.3921 | 0.3403 |
-| switch_share |  | 0.09373 | 0.09256 | 0.1245 | 0.08296 | 0.09293 | 0.07446 |
-| lna_cascode_vds | V | 0.5391 | 0.5357 | 0.5989 | 0.5325 | 0.5509 | 0.4425 |
-| lna_input_vds | V | 0.4686 | 0.3352 | 0.368 | 0.6012 | 0.3156 | 0.374 |
-| follower_low | V | 0.4059 | 0.3635 | 0.3225 | 0.3667 | 0.3195 | 0.3769 |
-| follower_high | V | 0.4059 | 0.3636 | 0.3226 | 0.3667 | 0.3195 | 0.3769 |
-| replica_feed | V | 0.1383 | 0.08684 | 0.05409 | 0.2985 | 0.08539 | 0.1345 |
-| rf_vds_margin_mismatch | V | 0.1663 to 0.2054 (8 samples) | - | 0.1061 to 0.1417 (8 samples) | - | 0.1718 to 0.2122 (8 samples) | 0.1603 to 0.202 (8 samples) |
-| switch_vds_mismatch | V | 0.1552 to 0.1843 (8 samples) | - | 0.1703 to 0.2012 (8 samples) | - | 0.2425 to 0.2597 (8 samples) | 0.1621 to 0.1777 (8 samples) |
-| follower_low_mismatch | V | 0.4023 to 0.4398 (8 samples) | - | 0.3174 to 0.3447 (8 samples) | - | 0.3181 to 0.3333 (8 samples) | 0.3754 to 0.3967 (8 samples) |
-| switch_gate_stress | V | 1.464 | 1.336 | 1.378 | 1.586 | 1.335 | 1.314 |
-| conv_gain_mismatch | dB | - | - | - | - | 19.84 to 20.6 (8 samples) | 19.84 to 20.37 (8 samples) |
-| plateau_gm |  | 0.9891 | 0.9536 | 0.9182 | 0.9833 | 0.9545 | 0.9902 |
-| plateau_slope | /V | 0.3091 | 0.6207 | 1.011 | 0.4594 | 0.6134 | 0.3038 |
-| plateau_slope_tracking | /V | 0.3091 | - | - | 0.4594 | - | 0.3038 |
+| pin | direction | description |
+| --- | --- | --- |
+| rf_p, rf_n | input | RF, 100 ohm differential, through the off-core gate coils (8.7 nH a side) |
+| lo_p, lo_n | input | LO, 2.45 GHz sine of 400 mV peak a side from 50 ohm a side, AC-coupled onto the switch gates inside |
+| if_p, if_n | output | IF, drives 1 pF in parallel with 10 kohm a side, resting near 0.3 to 0.4 V |
+| vdd | supply | 1.08 to 1.32 V |
+| vss | ground | substrate and the coil returns |
 
-## Figures that the benches print
+The coils are lumped models with a Q of 10 at 2.45 GHz: 8.7 nH at each RF pin, 0.5 nH from each LNA source and 1.5 nH from each mixer source to vss.
 
-Each bench's post script prints more than its rows; these are the values at each corner.
-The psrr bench's per-sample figures are in its run folders.
+## Operating conditions
 
-### chain
+| parameter | min | typ | max | unit |
+| --- | --- | --- | --- | --- |
+| supply vdd | 1.08 | 1.2 | 1.32 | V |
+| temperature | -40 | 27 | 125 | C |
+| RF frequency (match) | 2.25 | 2.46 | 2.65 | GHz |
+| LO frequency | | 2.45 | | GHz |
+| LO amplitude, a side, from 50 ohm | | 400 | | mV peak |
+| IF frequency | | 10 | | MHz |
 
-| figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_rbcs | ff_hot_rbcs |
-| --- | --- | --- | --- | --- | --- | --- |
-| rf_pin_mv | 4.19 | 4.162 | 4.136 | 4.23 | 4.209 | 4.24 |
-| if_out_mv | 60.46 | 52.99 | 56.86 | 69.16 | 43.55 | 43.56 |
-| conv_gain_db | 23.19 | 22.1 | 22.76 | 24.27 | 20.3 | 20.23 |
-| power_mw | 20.99 | 14.06 | 11.95 | 25.5 | 15.56 | 20.2 |
+## Electrical characteristics
 
-### sparam
+Minimum, typical and maximum are taken over the six corners of the sign-off run: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C), ff_cold (1.32 V, -40 C), and the crossings ss_hot_rbcs and ff_hot_rbcs (slow or fast transistors with bcs passives, 1.08 V, 125 C). Typical is tt. Supply rejection includes 8 mismatch samples at each of its four corners. Powers are available from the 100 ohm source, and the conversion gain is the differential IF over the differential RF at the input pins.
 
-| figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_rbcs | ff_hot_rbcs |
-| --- | --- | --- | --- | --- | --- | --- |
-| s11_worst_db | -11.85 | -12.43 | -11.36 | -11.38 | -12.33 | -12.35 |
-| s11_worst_ghz | 2.65 | 2.25 | 2.65 | 2.65 | 2.65 | 2.65 |
-| lna_cin_ff | 495.7 | 487.6 | 499.2 | 503 | 491.2 | 492.4 |
-| zin_real_ohm | 86.85 | 86.44 | 84.32 | 87.62 | 88.03 | 89.2 |
-| zin_imag_ohm | 5.77 | 1.42 | 7.582 | 9.578 | 3.33 | 4.019 |
-| lna_gain_db | 15.96 | 15.88 | 14.18 | 15.82 | 15.4 | 16.1 |
+In the column "from", "extracted core" means the whole front end with the LNA and mixer drawn and extracted (capacitance only) and the bias cell and IF buffer as schematic netlists, "model" the Verilog-A model fitted at each corner to that same circuit, and "estimate" the chain noise estimate described below. The run named "sign-off" is `signoff run signoff/anise.toml` as `.ci/run` made it on a clean clone.
 
-### noise
+<!-- characteristics: written by doc/datasheet.py from the last whole signoff run -->
+<!-- end of characteristics -->
 
-| figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_rbcs | ff_hot_rbcs |
-| --- | --- | --- | --- | --- | --- | --- |
-| nf_lna_db | 2.339 | 3.008 | 2.376 | 1.852 | 2.903 | 2.708 |
-| input_noise_nv | 1.069 | 1.265 | 1.08 | 0.923 | 1.234 | 1.177 |
+The intercept row is held to the model, as the specification asks. The model agrees with the extracted transistors on conversion gain to well within its 1 dB row at every corner (model_agreement).
 
-### headroom
+## Intercept: model and transistors
 
-| figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_rbcs | ff_hot_rbcs |
-| --- | --- | --- | --- | --- | --- | --- |
-| lna_cascode_vds_min_v | 0.5391 | 0.5357 | 0.5989 | 0.5325 | 0.5509 | 0.4425 |
-| lna_input_vds_min_v | 0.4686 | 0.3352 | 0.368 | 0.6012 | 0.3156 | 0.374 |
-| rf_vds_margin_min_v | 0.189 | 0.1933 | 0.1322 | 0.3186 | 0.1965 | 0.1841 |
-| switch_vds_cross_min_v | 0.1803 | 0.22 | 0.1984 | 0.1961 | 0.2607 | 0.1799 |
-| switch_gate_max_v | 1.464 | 1.336 | 1.378 | 1.586 | 1.335 | 1.314 |
-| bleeder_vsd_min_v | 0.454 | 0.3968 | 0.4613 | 0.4299 | 0.3921 | 0.3403 |
-| switch_share | 0.09373 | 0.09256 | 0.1245 | 0.08296 | 0.09293 | 0.07446 |
-| vb_rf_v | 1.062 | 0.9932 | 1.026 | 1.022 | 0.9946 | 0.9455 |
-| vb_sf_v | 0.9817 | 0.9575 | 0.9474 | 0.9071 | 0.9301 | 0.8893 |
-| vb_lo_v | 1.105 | 0.9705 | 1.014 | 1.232 | 0.9694 | 0.9585 |
-| vb_lna_v | 0.4828 | 0.4885 | 0.5441 | 0.4654 | 0.5067 | 0.405 |
-| vb_bleed_v | 0.439 | 0.3755 | 0.3338 | 0.5862 | 0.3743 | 0.4235 |
-| rf_feed_v | 0.1383 | 0.08684 | 0.05409 | 0.2985 | 0.08539 | 0.1345 |
-| sf_feed_v | 0.2183 | 0.1225 | 0.1326 | 0.4129 | 0.1499 | 0.1907 |
-| replica_feed_min_v | 0.1383 | 0.08684 | 0.05409 | 0.2985 | 0.08539 | 0.1345 |
-| follower_out_min_v | 0.4059 | 0.3635 | 0.3225 | 0.3667 | 0.3195 | 0.3769 |
-| follower_out_max_v | 0.4059 | 0.3636 | 0.3226 | 0.3667 | 0.3195 | 0.3769 |
+The model is fitted to the blocks at each corner and then run as a chain with two tones at 2.460 and 2.461 GHz at -50 and -44 dBm a tone, the same levels as the transistor record that `make twotone` keeps (the whole chain, LNA and mixer extracted, 1 us window from 450 ns). The table sets the model's intercept beside the worst of the record's two products at each level. The block columns give each block's intercept referred to the pins, as if matched to 100 ohm, and the cascade of the two referred back to the available power.
 
-### plateau
+<!-- intercepts: written by doc/datasheet.py from the last whole signoff run and the two-tone record -->
+<!-- end of intercepts -->
 
-| figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_rbcs | ff_hot_rbcs |
-| --- | --- | --- | --- | --- | --- | --- |
-| vb_rf_v | 1.062 | 0.9932 | 1.026 | 1.022 | 0.9946 | 0.9455 |
-| id_ma | 4.729 | 2.959 | 3.387 | 5.161 | 2.972 | 3.932 |
-| gm_ms | 12.95 | 9.048 | 12.57 | 15.4 | 9.056 | 10.61 |
-| gm_over_id | 2.739 | 3.058 | 3.712 | 2.984 | 3.047 | 2.699 |
-| gm_of_peak | 0.9891 | 0.9536 | 0.9182 | 0.9833 | 0.9545 | 0.9902 |
-| vgs_peak_v | 1.135 | 1.165 | 1.23 | 1.1 | 1.165 | 1.015 |
-| dgm_norm | 0.3091 | 0.6207 | 1.011 | 0.4594 | 0.6134 | 0.3038 |
-| d2gm_norm | -4.707 | -4.691 | 2.84 | -8.172 | -4.667 | -5.008 |
+The model reads 0.2 to 0.6 dB lower than the transistors. It adds the LNA's and the mixer's third-order products in phase, while in the transistors they sit some 30 degrees apart, so the model errs on the safe side. The lowest figure is at ff_cold, where the fast RF pair runs furthest below its gm peak.
 
-### startup
+![Conversion gain and IM3 against input power, model and transistors](twotone.png)
 
-| figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_rbcs | ff_hot_rbcs |
-| --- | --- | --- | --- | --- | --- | --- |
-| idd_fast_ma | 17.25 | 12.83 | 10.81 | 19.09 | 14.21 | 18.51 |
-| idd_slow_ma | 17.25 | 12.83 | 10.81 | 19.09 | 14.21 | 18.51 |
-| idd_ma | 17.25 | 12.83 | 10.81 | 19.09 | 14.21 | 18.51 |
-| settle_fast_us | 0.03012 | 0.2391 | 0.1146 | 0.08795 | 0.2009 | 0.03862 |
-| settle_slow_us | 3.861 | 4.045 | 4.292 | 2.953 | 4.015 | 3.843 |
-| settle_us | 3.861 | 4.045 | 4.292 | 2.953 | 4.015 | 3.843 |
+doc/twotone.png is drawn by doc/plots.py. The lines sweep the model from -60 to -20 dBm a tone with each corner's fitted parameters, and the dots are the transistor record. Above about -35 dBm a tone the two tones' peaks pass the switch current and the gain falls off steeply.
 
-## Plateau of the RF device
+## How the model is fitted
 
-![gm of the degenerated RF device against Vgs at four corners, vb_rf marked](plateau.png)
+The model bench (`benches/model.py`, one command at each corner) simulates the extracted blocks on their own and fits them:
 
-doc/plateau.png is drawn by doc/plots.py (`make plots`) from fresh plateau runs of the schematic.
+- The LNA is driven from the 100 ohm source through its coils, with the mixer as its load and the LO at rest, by two tones at 2.46 and 2.48 GHz at -44 and -38 dBm. Its gain, third-order term and input resistance come from the pins, its output pole from its output impedance.
+- The mixer is driven at its pins with the LO running and the IF buffer and IF load after it, by two tones at 2.48 and 2.49 GHz at 4 and 8 mV and at 8 mV inverted. Every product is fitted as c0 + c1 x + c3 x^3 over the three levels, so the start-up of the IF coupling and of the LO leaves the cubic alone. The two tones' combined peak stays at least 6 dB under the level where the RF swing reaches the switch current, and the bench stops if it does not.
+- The switch current is the coil current less a bleeder copy's current. The RF pair's transconductance comes from its coil currents, and the share of its current that reaches the loads (half to seven tenths) from the conversion gain.
+
+`model/frontend.va` then reads as its equations. The LNA is y = a1 x + a3 x^3 behind its input resistance and in front of its output pole. The mixer's RF current i = gm1 v + gm3 v^3 is limited at the switch current by a knee that stays flat to 0.1% up to half of it, commutated by the LO and delivered into the loads and their pole. The follower is a voltage gain. All parameters are instance parameters, written by the bench into parameters.spice in the run folder.
+
+Most of the mixer's third-order term comes from the switches, not the RF pair. In a scratch run of the schematic at tt, the RF pair's own current had an intercept above 1 V at the mixer pins, while the mixer as a whole reads about 0.5 V. The RF current is shared between the switches and the common node, and the share follows the switch current, which the signal swings. The model keeps that term with the RF pair's.
+
+## Chain noise figure (estimate)
+
+ngspice has no periodic noise analysis, so the double-sideband noise figure of the whole chain is an estimate (`benches/chainnoise.sp`). One .noise run with the LO at rest refers the noise at the RF pair's drains at both sidebands to the source, and a second takes the noise at the IF output at 10 MHz. A short transient with the LO running gives the conversion gain from the source at each sideband. The source and the RF-side noise fold in from both sidebands, and the IF-side noise is referred to the input through the gain. The estimate errs high, because at rest both switches of a pair conduct and their noise counts in full, and it leaves out the noise folded from the odd LO harmonics (about 0.06 dB at tt, from one scratch run).
+
+## Curves
+
+![gm of the degenerated RF device against Vgs at every corner, vb_rf marked](plateau.png)
+
+The plateau bench sweeps a copy of the RF device with its coil against the schematic bias cell; the dots mark vb_rf. At the slow corners 1.08 V keeps vb_rf further under the peak.
+
+![S11 against 100 ohm from 2.25 to 2.65 GHz at every corner](s11.png)
+
+Both are drawn by doc/plots.py from the run folders of the sign-off run (plateau bench on the schematic device copy, sparam bench with the LNA extracted).
 
 ## Layout
 
-The drawn LNA and mixer cores, their matching, strap currents and extracted capacitance are in
-doc/layout.md.
+The drawn LNA and mixer cores, their matching, strap currents and extracted capacitance are in doc/layout.md.
+
+![LNA core](layout_lna.png)
+
+![Mixer core](layout_mixer.png)

@@ -84,3 +84,23 @@ Our rule script found eleven places in the mixer where Metal3 ran 0.22 or 0.23 u
 ## Supply rejection lost in the drawn mixer
 
 With the mixer drawn, supply_rejection fell to 31.3 dB at ss_cold (sample 2), 1.3 dB over the specification's 30 dB. Scratch runs of the psrr deck at ss_cold without mismatch gave an IF ripple of 0.000 mV with the schematic mixer, 0.37 mV with the extracted one, 0.000 mV with the extracted devices but no wiring capacitance, and 0.16 mV with the capacitance of the LO gate nets (or of the RF gate nets) left out. The p and n gate routes leave on different metals where they cross, so the LO leaks unequally into the RF path and its offset follows the supply. More decoupling on vb_rf did not help: in the extracted run of ss_cold sample 2, 10 and 20 pF lowered the ripple on the RF gates from 13 to 5.7 and 4.0 mV while the IF ripple rose from 0.54 to 0.78 and 0.83 mV. A 50 kohm low-pass ahead of vb_rf (a scratch run of the schematic) left the gates at 10.6 mV, because the LNA's ripple reaches vb_rf through the coupling capacitors and gate resistors. The mend is gate routes that change layer at their crossing so both sides see the same metal; it is not made yet, and the row holds.
+
+## Gain compression read the mixer's intercept low
+
+The first model fits took the third-order term from the fall of one tone's gain with level. On the schematic at tt that put the mixer's intercept at 0.39 to 0.46 V at its pins, while a two-tone run with 1 MHz spacing and a window from 450 ns gave 0.48 V, and the LNA read 1.6 dB low against the pins. At small levels the fall is buried in the settling of the coupling, and at larger ones the 5th-order term takes over. The fits now take the third-order products of two tones themselves, and the LNA is referred to the source through its input resistance.
+
+## The IF coupling leaked into the mixer's products
+
+With tones 5 MHz apart the products at the mixer's output grew twice with level instead of eight times at 4.5 and 9 mV: the 5 pF and 10 kohm coupling of the IF buffer starts from rest, and its decay (53 ns) lands in every low bin. Waiting 450 ns would have cost 1.3 us of extracted simulation a level. The fit now carries a term linear in the tone amplitude, and the tones sit at 2.48 and 2.49 GHz, so the products fall at 20 and 50 MHz where less of the decay reaches. On the schematic at tt two levels gave 0.481 and 0.484 V, against 0.484 V from the long run.
+
+## The drawn mixer's products held a spur from the LO's start-up
+
+On the extracted mixer at tt the two products disagreed by 13 dB. The product at 20 MHz carried about 11 uV that did not change with level or with the sign of the tones: the unequal gate routes of the drawn mixer turn the LO's start-up into a differential step, which decays through the IF coupling. One level is now inverted, and the fit takes a constant as well, which brought the two products to within 0.1% of each other at 0.50 V (scratch run with four levels). Three levels fix the constant, linear and cubic terms exactly.
+
+## Device currents froze in the model's loops
+
+The mixer fit first read the bleeder copies' current from `@n.xpbp.nsg13_lv_pmos[ids]`. Inside a `foreach` with `alterparam` and `reset` that vector kept one value through the whole transient (4.84 mA, where a series source read 4.70 mA), so the switch current came out as 0.33 mA instead of 0.49 mA. The copies now carry 0 V sources, and the bench reads their currents.
+
+## The planted fault stopped the model bench
+
+With the vb_rf generator's device ten times too wide, the switch current falls to 0.2 to 0.3 mA and the cutoff at the mixer's pins to about 38 mV at ff_cold and ff_hot_rbcs. The mixer's fit at 6 and 12 mV a tone then reached 24 mV at the two tones' peak, more than half the cutoff, so the bench stopped at those corners, and signoff counts a run that gives no value as an error, not as the fault's catch. The fit levels are now 4 and 8 mV, which keep the peak under half the cutoff with the fault in. On the extracted mixer they give the same intercept as 6 and 12 mV within 0.1% at tt and 0.6% at ff_cold.
