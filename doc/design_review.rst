@@ -76,7 +76,9 @@ that is still open is on ``signoff/pending``.
      - model bench at every corner (row iip3), which prints the least switch current of its fits
        (switch_current_min_ma) and the cutoff referred to the pins (cutoff_pins_dbm); the model's
        intercept beside the transistor record (`make twotone`, same tones and levels, cores
-       extracted) at every corner in the datasheet: MODEL_VS_RECORD
+       extracted) at every corner in the datasheet: the model lies 0.50 dB under to 0.15 dB over
+       the record (-17.72 against -17.19 dBm at ff_cold, -14.86 against -14.46 dBm at ss_cold);
+       least switch current 0.29 mA (ss_hot)
    * - R7
      - psrr and the extracted runs would take far longer than the CI budget.
      - high
@@ -84,11 +86,12 @@ that is still open is on ``signoff/pending``.
        The extracted cores make each run about 8 times slower than the schematic (the headroom run
        at tt goes from 17 s to about 2 min), so the sampled rows run only at the corners where
        each margin is smallest.
-     - the wall time of each whole signoff run is printed in the CI log; with both cores
-       extracted, two runs of `.ci/run` on clean clones took 1404 and 1475 s for
-       signoff/anise.toml, 15 and 16 s for signoff/lna.toml and 54 and 55 s for
-       signoff/mixer.toml (25 and 26 min in all on 8 cores, inside the 30 minutes aimed at);
-       the 250 ns chain run is within 0.016 dB of a 1 us run at tt and ss_hot (recorded run)
+     - the wall time of each whole signoff run is printed in the CI log. Before the model, two
+       clean-clone runs of signoff/anise.toml took 1404 and 1475 s. With the model bench (block
+       fits of the extracted cores, about 5 min a corner), the chain noise bench and the plateau
+       fault (541 s), the last clean-clone run took 2588 s, over the 30 minutes aimed at; this is
+       on the pending list. The 250 ns chain run is within 0.016 dB of a 1 us run at tt and
+       ss_hot (recorded run)
    * - R8
      - The IIP3 table gave the mixer's share as -11 dBm instead of -13.5 dBm.
      - low
@@ -96,7 +99,8 @@ that is still open is on ``signoff/pending``.
      - unit test of the cascade (tests/test_linearity.py and tests/test_rf.py: -8 and -13.5 dBm
        give -14.58 dBm in both orders); the model bench prints each block's intercept referred to
        the pins (lna_iip3_pins_dbm, mixer_iip3_pins_dbm) and their cascade (cascade_iip3_dbm),
-       in the datasheet at every corner: BLOCK_FIGURES
+       in the datasheet at every corner: the LNA at -6.2 to +2.9 dBm, the mixer at -17.8 to
+       -14.7 dBm, their cascade at -17.61 to -14.55 dBm
    * - S1
      - The supply-rejection window opened one IF-coupling time constant after the LO starts, so the
        decaying output offset could read as ripple and pass a true miss.
@@ -145,10 +149,11 @@ that is still open is on ``signoff/pending``.
        RF current (F2), which gave the intercept back at ff_cold (design failure notes).
      - plateau_slope (every corner, at most 1.1 /V: 1.01 /V at ss_cold) and plateau_slope_tracking
        (tt, ff_cold, ff_hot_rbcs, at most 0.5 /V: 0.46 /V worst); the two-tone record at every
-       corner with the cores extracted (`make twotone`, recorded runs): -17.2 dBm worst at ff_cold,
-       0.8 dB inside the limit, so the 2 dB aim is met at three corners of six (on the pending
-       list with the iip3 row, which waits for the model). The
-       replica_feed row is missed further (0.054 V at ss_cold) and stays pending.
+       corner with the cores extracted (`make twotone`, recorded runs); the iip3 row (model, every
+       corner): -17.72 dBm worst at ff_cold, 0.28 dB inside the limit. The planted fault plateau_replica_wide draws the vb_rf generator's
+       RF-type device ten times too wide and is caught by iip3 in the whole run (the model reads -18.72 dBm at tt, -21.54 at ff_cold
+       and -22.65 at ff_hot_rbcs, where the switch current falls to 0.17 to 0.25 mA). The replica_feed
+       row is missed further (0.054 V at ss_cold) and stays pending.
    * - F4
      - The RF pair's 5 um drain strips carried 2.25 mA each against 0.36 mA for a narrow Metal1
        line.

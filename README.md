@@ -32,9 +32,9 @@ Figures from the whole run `signoff run signoff/anise.toml` that `.ci/run` made 
 | power | at most 24 mW | 20.985 mW | tt | met on the schematic |
 | startup_current | at least 5 mA | 10.814 mA | ss_cold | met on the schematic |
 | startup_time | at most 10 us | 4.2922 us | ss_cold | met on the schematic |
-| iip3 | at least -18 dBm | not measured | - | not measured |
-| model_agreement | at most 1 dB | not measured | - | not measured |
-| nf_dsb | at most 9 dB | not measured | - | not measured (stretch) |
+| iip3 | at least -18 dBm | -17.722 dBm | ff_cold | met on the schematic |
+| model_agreement | at most 1 dB | 0.10014 dB | ss_cold | met on the schematic |
+| nf_dsb | at most 9 dB | 6.5496 dB | ss_hot_rbcs | met on the schematic (stretch) |
 | rf_vds_margin | at least 0.1 V | 0.13217 V | ss_cold | met on the schematic |
 | switch_vds | at least 0.15 V | 0.17991 V | ff_hot_rbcs | met on the schematic |
 | bleeder_vsd | at least 0.25 V | 0.34033 V | ff_hot_rbcs | met on the schematic |
@@ -85,7 +85,7 @@ The rule script reads the top cell of each file, flattened, on a 1 nm grid, with
 
 ## Open items
 
-`signoff/pending` lists every row not met, with its figure and reason, and every part of the specification not built yet (the Verilog-A model and its rows, and the plateau fault). `doc/design_review.rst` holds the review table, `doc/failures.md` the design failures met so far, each with its cause and fix, and `doc/recorded_runs.md` the runs made once outside CI.
+`signoff/pending` lists every row not met, with its figure and reason, and every part of the specification not built yet. `doc/design_review.rst` holds the review table, `doc/failures.md` the design failures met so far, each with its cause and fix, and `doc/recorded_runs.md` the runs made once outside CI.
 
 ## Layout of the project
 
