@@ -181,11 +181,14 @@ def write_parameters(lna, mixer):
     gm3 = mixer["transconductance"] * mixer["a3"] / mixer["gain"]
     lines = [
         f"* model parameters at {os.environ['SIGNOFF_CORNER']}, written by benches/model.py",
-        f".model lna_model anise_lna rin={rin:.6g} a1={lna['gain'] * lift:.6g} a3={lna['a3'] * lift:.6g}"
-        f" rout={lna['resistance'] / 2:.6g} fpole={lna['pole']:.6g}",
-        f".model mixer_model anise_mixer gm1={mixer['transconductance']:.6g} gm3={gm3:.6g}"
-        f" isw={mixer['switch']:.6g} eta={eta:.6g} rload={mixer['resistance'] / 2:.6g} fpole={mixer['pole']:.6g}",
-        f".model follower_model anise_follower gain={mixer['follower']:.6g}",
+        ".model lna_model anise_lna",
+        ".model mixer_model anise_mixer",
+        ".model follower_model anise_follower",
+        f".param lna_rin={rin:.6g} lna_a1={lna['gain'] * lift:.6g} lna_a3={lna['a3'] * lift:.6g}"
+        f" lna_rout={lna['resistance'] / 2:.6g} lna_pole={lna['pole']:.6g}",
+        f".param mixer_gm1={mixer['transconductance']:.6g} mixer_gm3={gm3:.6g} mixer_isw={mixer['switch']:.6g}"
+        f" mixer_eta={eta:.6g} mixer_rload={mixer['resistance'] / 2:.6g} mixer_pole={mixer['pole']:.6g}",
+        f".param follower_gain={mixer['follower']:.6g}",
     ]
     (RUN / "parameters.spice").write_text("\n".join(lines) + "\n")
     return rin, eta

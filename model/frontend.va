@@ -7,11 +7,11 @@ module anise_lna(in_p, in_n, out_p, out_n);
     inout in_p, in_n, out_p, out_n;
     electrical in_p, in_n, out_p, out_n;
 
-    parameter real rin = 100 from (0:inf);
-    parameter real a1 = 6.0;
-    parameter real a3 = 0.0;
-    parameter real rout = 100 from (0:inf);
-    parameter real fpole = 10e9 from (0:inf);
+    (* type="instance" *) parameter real rin = 100 from (0:inf);
+    (* type="instance" *) parameter real a1 = 6.0;
+    (* type="instance" *) parameter real a3 = 0.0;
+    (* type="instance" *) parameter real rout = 100 from (0:inf);
+    (* type="instance" *) parameter real fpole = 10e9 from (0:inf);
 
     real x, y, cout;
 
@@ -35,13 +35,13 @@ module anise_mixer(in_p, in_n, lo_p, lo_n, out_p, out_n);
     inout in_p, in_n, lo_p, lo_n, out_p, out_n;
     electrical in_p, in_n, lo_p, lo_n, out_p, out_n;
 
-    parameter real gm1 = 5e-3 from (0:inf);
-    parameter real gm3 = 0.0;
-    parameter real isw = 0.5e-3 from (0:inf);
-    parameter real eta = 1.0 from (0:inf);
-    parameter real rload = 700 from (0:inf);
-    parameter real fpole = 300e6 from (0:inf);
-    parameter real vsharp = 10e-3 from (0:inf);
+    (* type="instance" *) parameter real gm1 = 5e-3 from (0:inf);
+    (* type="instance" *) parameter real gm3 = 0.0;
+    (* type="instance" *) parameter real isw = 0.5e-3 from (0:inf);
+    (* type="instance" *) parameter real eta = 1.0 from (0:inf);
+    (* type="instance" *) parameter real rload = 700 from (0:inf);
+    (* type="instance" *) parameter real fpole = 300e6 from (0:inf);
+    (* type="instance" *) parameter real vsharp = 10e-3 from (0:inf);
 
     real v, i, ratio, limited, commutation, cload;
 
@@ -67,8 +67,8 @@ module anise_follower(in_p, in_n, out_p, out_n);
     inout in_p, in_n, out_p, out_n;
     electrical in_p, in_n, out_p, out_n;
 
-    parameter real gain = 0.85;
-    parameter real rout = 10 from (0:inf);
+    (* type="instance" *) parameter real gain = 0.85;
+    (* type="instance" *) parameter real rout = 10 from (0:inf);
 
     analog begin
         I(out_p) <+ (V(out_p) - gain * V(in_p)) / rout;

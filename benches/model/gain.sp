@@ -9,9 +9,10 @@ VRFN rf_src_n 0 dc 0 sin(0 {-vrf} 2.46e9)
 RRFP rf_src_p rf_p 50
 RRFN rf_src_n rf_n 50
 
-NLNA rf_p rf_n lna_p lna_n lna_model
-NMIX lna_p lna_n lo_p lo_n mix_p mix_n mixer_model
-NBUF mix_p mix_n if_p if_n follower_model
+NLNA rf_p rf_n lna_p lna_n lna_model rin={lna_rin} a1={lna_a1} a3={lna_a3} rout={lna_rout} fpole={lna_pole}
+NMIX lna_p lna_n lo_p lo_n mix_p mix_n mixer_model gm1={mixer_gm1} gm3={mixer_gm3} isw={mixer_isw}
++ eta={mixer_eta} rload={mixer_rload} fpole={mixer_pole}
+NBUF mix_p mix_n if_p if_n follower_model gain={follower_gain}
 XLO lo_p lo_n lo_drive
 XIF if_p if_n if_load
 

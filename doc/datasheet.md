@@ -77,7 +77,7 @@ The model bench (`benches/model.py`, one command at each corner) simulates the e
 - The mixer is driven at its pins with the LO running and the IF buffer and IF load after it, by two tones at 2.48 and 2.49 GHz at 4 and 8 mV and at 8 mV inverted. Every product is fitted as c0 + c1 x + c3 x^3 over the three levels, so the start-up of the IF coupling and of the LO leaves the cubic alone. The two tones' combined peak stays at least 6 dB under the level where the RF swing reaches the switch current, and the bench stops if it does not.
 - The switch current is the coil current less a bleeder copy's current. The RF pair's transconductance comes from its coil currents, and the share of its current that reaches the loads (half to seven tenths) from the conversion gain.
 
-`model/frontend.va` then reads as its equations. The LNA is y = a1 x + a3 x^3 behind its input resistance and in front of its output pole. The mixer's RF current i = gm1 v + gm3 v^3 is limited at the switch current by a knee that stays flat to 0.1% up to half of it, commutated by the LO and delivered into the loads and their pole. The follower is a voltage gain. All parameters are instance parameters, written by the bench into parameters.spice in the run folder.
+`model/frontend.va` then reads as its equations. The LNA is y = a1 x + a3 x^3 behind its input resistance and in front of its output pole. The mixer's RF current i = gm1 v + gm3 v^3 is limited at the switch current by a knee that stays flat to 0.1% up to half of it, commutated by the LO and delivered into the loads and their pole. The follower is a voltage gain. All parameters are instance parameters. The bench writes their values into parameters.spice in the run folder, and the decks set them on each instance.
 
 Most of the mixer's third-order term comes from the switches, not the RF pair. In a scratch run of the schematic at tt, the RF pair's own current had an intercept above 1 V at the mixer pins, while the mixer as a whole reads about 0.5 V. The RF current is shared between the switches and the common node, and the share follows the switch current, which the signal swings. The model keeps that term with the RF pair's.
 
