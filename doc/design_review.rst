@@ -89,8 +89,8 @@ that is still open is on ``signoff/pending``.
      - the wall time of each whole signoff run is printed in the CI log. Before the model, two
        clean-clone runs of signoff/anise.toml took 1404 and 1475 s. With the model bench (block
        fits of the extracted cores, about 5 min a corner), the chain noise bench and the plateau
-       fault (541 s), the last clean-clone run took 2588 s, over the 30 minutes aimed at; this is
-       on the pending list. The 250 ns chain run is within 0.016 dB of a 1 us run at tt and
+       fault (541 and 484 s), two clean-clone runs took 2588 and 2354 s, over the 30 minutes aimed
+       at; this is on the pending list. The 250 ns chain run is within 0.016 dB of a 1 us run at tt and
        ss_hot (recorded run)
    * - R8
      - The IIP3 table gave the mixer's share as -11 dBm instead of -13.5 dBm.
