@@ -7,18 +7,13 @@ PYTHON ?= python3
 DRAWN := lna mixer
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists schematics layout model chain twotone crossings check test rules signoff pending plots clean
+.PHONY: all netlists layout model chain twotone crossings check test rules signoff pending figures plots datasheet clean
 
 all: netlists chain
 
-schematics: $(CELLS:%=xschem/%.sch)
-
-xschem/%.sch: xschem/%.cir xschem/draw_schematic.py
-	$(PYTHON) xschem/draw_schematic.py $<
-
 netlists: $(NETLISTS)
 
-build/xschem/%.spice: xschem/%.sch xschem/netlist.sh
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh
 	bash xschem/netlist.sh $* build/xschem
 
 # drawn cores: Magic writes the GDS, then the resistors get their EXTBlock
@@ -78,9 +73,23 @@ pending:
 rules: layout
 	$(PYTHON) layout/rules.py $(DRAWN:%=build/layout/%.gds)
 
+# the datasheet's pictures: schematics, drawn cores and plots
+figures: $(CELLS:%=doc/schematic_%.png) $(DRAWN:%=doc/layout_%.png) plots
+
+# the bias sheet is four times as wide as it is high
+SCHEMATIC_WIDTH_bias := 3200
+doc/schematic_%.png: xschem/%.sch xschem/%.sym xschem/render.py
+	$(PYTHON) xschem/render.py $< $@ $(or $(SCHEMATIC_WIDTH_$*),1400)
+
+doc/layout_%.png: build/layout/%.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@
+
 # from the last whole run (build/signoff/anise) and the two-tone record
 plots: model
-	$(PYTHON) doc/plots.py
+	$(PYTHON) scripts/plots.py
+
+datasheet:
+	$(PYTHON) scripts/datasheet.py
 
 clean:
 	rm -rf build

@@ -8,8 +8,6 @@ from anise.errors import MeasurementError
 
 
 def finite_number(value, what):
-    if isinstance(value, (complex, np.complexfloating)):
-        raise MeasurementError(f"{what} is complex: {value!r}")
     try:
         number = float(value)
     except (TypeError, ValueError):
@@ -26,16 +24,8 @@ def positive_number(value, what):
     return number
 
 
-def finite_array(values, what, complex_ok=False):
-    try:
-        array = np.asarray(values)
-    except (TypeError, ValueError):
-        raise MeasurementError(f"{what} is not numeric") from None
-    if array.dtype.kind not in "biufc":
-        raise MeasurementError(f"{what} is not numeric")
-    if array.dtype.kind == "c" and not complex_ok:
-        raise MeasurementError(f"{what} is complex")
-    array = array.astype(complex if complex_ok else float)
+def finite_array(values, what):
+    array = np.asarray(values)
     if not np.all(np.isfinite(array)):
         raise MeasurementError(f"{what} holds a value that is not finite")
     return array
@@ -45,10 +35,8 @@ def samples(x, y, x_name, y_name, minimum):
     x = finite_array(x, x_name)
     y = finite_array(y, y_name)
     if x.ndim != 1 or y.shape != x.shape:
-        raise MeasurementError(
-            f"{x_name} and {y_name} must be 1-D and of equal length, "
-            f"got shapes {x.shape} and {y.shape}"
-        )
+        raise MeasurementError(f"{x_name} and {y_name} must be 1-D and of equal length, "
+                               f"got shapes {x.shape} and {y.shape}")
     if len(x) < minimum:
         raise MeasurementError(f"{len(x)} points given, at least {minimum} needed")
     return x, y

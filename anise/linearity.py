@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from anise import _checks
+from anise import _checks, rf, waves
 from anise.errors import MeasurementError
 
 # Products that differ by more than this are not one cubic's.
@@ -24,7 +24,7 @@ def fit_products(amplitudes, products):
     and with four levels or more an x^2 term joins it.
     """
     amplitudes = _checks.finite_array(amplitudes, "amplitudes")
-    products = _checks.finite_array(products, "products", complex_ok=True)
+    products = _checks.finite_array(products, "products")
     if amplitudes.ndim != 1 or products.shape != amplitudes.shape:
         raise MeasurementError("amplitudes and products must be 1-D and of equal length")
     if len(amplitudes) < 2:
@@ -59,8 +59,8 @@ def cubic_from_two_tone(amplitudes, lower, upper, low, high):
     cosine of the product's angle to the tones.
     """
     amplitudes = _checks.finite_array(amplitudes, "amplitudes")
-    lower = _checks.finite_array(lower, "lower", complex_ok=True)
-    upper = _checks.finite_array(upper, "upper", complex_ok=True)
+    lower = _checks.finite_array(lower, "lower")
+    upper = _checks.finite_array(upper, "upper")
     if lower.shape != amplitudes.shape or upper.shape != amplitudes.shape:
         raise MeasurementError("one tone phasor a level is needed")
     if np.any(lower == 0) or np.any(upper == 0):
@@ -100,15 +100,29 @@ def intercept_amplitude(a1, a3):
 
 def matched_dbm(amplitude, resistance=100.0):
     """Power in dBm of a peak voltage across a matched input of that resistance."""
-    amplitude = _checks.positive_number(amplitude, "amplitude")
-    resistance = _checks.positive_number(resistance, "resistance")
-    return 10.0 * math.log10(amplitude**2 / (2.0 * resistance) / 1e-3)
+    return rf.available_power_dbm(2.0 * amplitude, resistance)
+
+
+def chain_tones(table, start, window, tone=2.46e9, outputs=(10e6, 11e6, 9e6, 12e6)):
+    """Two-tone levels of a chain run: power a tone, pins and output phasors.
+
+    The source, pins and IF output are the frontend's rf_src, rf and if pairs.
+    outputs lists the IF tones, then the products below and above them.
+    """
+    time = table["time"]
+
+    def at(positive, negative, frequency):
+        return waves.phasor(time, table[positive] - table[negative], frequency, start, round(frequency * window))
+
+    lower, upper, low, high = (at("v(if_p)", "v(if_n)", frequency) for frequency in outputs)
+    return dict(p_in_dbm=rf.available_power_dbm(abs(at("v(rf_src_p)", "v(rf_src_n)", tone)), 100.0),
+                pins=at("v(rf_p)", "v(rf_n)", tone), lower=lower, upper=upper, low=low, high=high)
 
 
 def pole_from_impedance(frequency, impedance):
     """(R, C, pole frequency) of the parallel RC whose impedance is given at one frequency."""
     frequency = _checks.positive_number(frequency, "frequency")
-    impedance = complex(_checks.finite_array(impedance, "impedance", complex_ok=True))
+    impedance = complex(_checks.finite_array(impedance, "impedance"))
     if impedance == 0:
         raise MeasurementError("impedance of zero")
     admittance = 1.0 / impedance

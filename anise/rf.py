@@ -10,7 +10,7 @@ BOLTZMANN = 1.380649e-23
 
 def db20(x):
     """20 log10 |x| for a voltage or current ratio, complex values allowed."""
-    magnitude = np.abs(_checks.finite_array(x, "db20 argument", complex_ok=True))
+    magnitude = np.abs(_checks.finite_array(x, "db20 argument"))
     if np.any(magnitude == 0):
         raise MeasurementError("db20 of zero")
     return _checks.scalar_or_array(20.0 * np.log10(magnitude))
@@ -43,7 +43,7 @@ def available_power_dbm(v_peak_open, r_source):
 
 def s11(z, z0):
     """Reflection coefficient of impedance z against a real reference z0."""
-    z = _checks.finite_array(z, "z", complex_ok=True)
+    z = _checks.finite_array(z, "z")
     z0 = _checks.positive_number(z0, "z0")
     if np.any(z + z0 == 0):
         raise MeasurementError("s11 of z = -z0")
@@ -54,7 +54,7 @@ def s11(z, z0):
 def worst_s11_db(freqs, z, z0, low, high):
     """Largest |S11| in dB over low <= f <= high, returned as (s11_db, frequency)."""
     freqs = _checks.finite_array(freqs, "freqs")
-    z = _checks.finite_array(z, "z", complex_ok=True)
+    z = _checks.finite_array(z, "z")
     if freqs.ndim != 1 or z.shape != freqs.shape:
         raise MeasurementError(f"freqs and z differ in shape: {freqs.shape} and {z.shape}")
     low = _checks.finite_number(low, "low")

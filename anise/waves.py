@@ -23,24 +23,12 @@ _GRID_OVERSAMPLING = 4
 
 
 def read_table(path):
-    """Read a wrdata file written after `set wr_singlescale` and `set wr_vecnames`.
+    """Vectors of a wrdata file written with wr_singlescale and wr_vecnames, by name.
 
-    The first line holds the vector names with the scale first (time,
-    frequency, v-sweep and so on), and every later line holds one point. A
-    real vector fills one column. ngspice 45 writes a complex vector, such as
-    any node voltage of an .ac plot, as two adjacent columns that both carry
-    the vector's name, the real part first and the imaginary part second:
-
-        frequency       v(c)            v(c)            v(d)            v(d)
-        1.00000000e+03  1.00000000e+00  0.00000000e+00  9.99999605e-01 -6.28318283e-04
-
-    Such a pair is returned as one complex array under that name (here "v(c)"
-    and "v(d)"). We accept pairs only when the scale is "frequency", and the
-    scale itself is always real. Any other repeat of a name is an error, so a
-    file written without wr_singlescale (the scale repeated before every
-    vector) is refused.
-
-    Returns a dict of numpy arrays in file order, the scale first.
+    ngspice 45 writes a complex vector as two adjacent columns under the same
+    name (real, then imaginary). Such pairs are read as one complex array, and
+    only when the scale is frequency, so any other repeated name (the scale
+    written before every vector without wr_singlescale) is refused.
     """
     path = Path(path)
     try:
@@ -108,6 +96,14 @@ def _group_columns(names, path):
     return columns
 
 
+def point_at(table, frequency, tolerance=1e-6):
+    """Index of the point of a frequency table at frequency, within a relative tolerance."""
+    index = int(np.argmin(abs(table["frequency"] - frequency)))
+    if abs(table["frequency"][index] - frequency) > tolerance * frequency:
+        raise MeasurementError(f"no point at {frequency:.6g} Hz")
+    return index
+
+
 def average(t, y, start, stop):
     """Time-weighted mean of y from start to stop, with y linear between samples."""
     t, y = _checks.samples(t, y, "t", "y", 2)
@@ -126,26 +122,16 @@ def average(t, y, start, stop):
 
 
 def phasor(t, x, frequency, start, periods):
-    """Complex peak amplitude of x at `frequency`, with the phase referred to t = 0.
+    """Complex peak amplitude of x at frequency over whole periods from start.
 
-    A cos(2 pi f t + phi) gives A exp(j phi), so a sine reads -90 degrees.
-    The projection runs over exactly `periods` whole periods from `start`.
-    Because ngspice steps are not uniform, x is first resampled by linear
-    interpolation onto a uniform grid at least four times denser than the
-    data. The data must have at least MIN_POINTS_PER_PERIOD points a period
-    throughout the window.
+    A cos(2 pi f t + phi) gives A exp(j phi). ngspice steps are uneven, so x
+    is resampled linearly onto a uniform grid four times denser than the data.
     """
     t, x = _checks.samples(t, x, "t", "x", 2)
     _checks.increasing(t, "t")
     frequency = _checks.positive_number(frequency, "frequency")
     start = _checks.finite_number(start, "start")
-    whole = (
-        isinstance(periods, (int, float, np.integer, np.floating))
-        and not isinstance(periods, bool)
-        and math.isfinite(periods)
-        and periods == int(periods)
-    )
-    if not whole or periods < 1:
+    if periods < 1 or periods != int(periods):
         raise MeasurementError(f"periods must be a whole number of at least 1, got {periods!r}")
     periods = int(periods)
 

@@ -1,9 +1,15 @@
 * chain: conversion gain and supply power, -40 dBm at 2.46 GHz, LO running
-.include ../spice/coil.spice
-* cells that a configuration of one drawn block does not supply
+* typical corner, so that the deck runs by hand; signoff puts its own corner in place
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerDIO.lib dio_tt
+.param vdd=1.2
 .include ../build/xschem/lna.spice
+.include ../build/xschem/mixer.spice
 .include ../build/xschem/bias.spice
 .include ../build/xschem/ifbuf.spice
+.include ../spice/coil.spice
 .include ../spice/frontend.spice
 .include ports.spice
 

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from anise import MeasurementError, rf, waves
+from anise import rf, waves
 from anise.report import emit
 
 LO = 2.45e9
@@ -27,10 +27,7 @@ folder = Path(os.environ["SIGNOFF_DIR"])
 
 
 def value_at(table, frequency, name):
-    index = int(np.argmin(abs(table["frequency"] - frequency)))
-    if abs(table["frequency"][index] - frequency) > 1e-6 * frequency:
-        raise MeasurementError(f"{name} has no point at {frequency:.6g} Hz")
-    return table[name][index]
+    return table[name][waves.point_at(table, frequency)]
 
 
 # RF side, densities in V/sqrt(Hz)

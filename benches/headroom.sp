@@ -1,8 +1,19 @@
 * headroom: device margins over LO periods, LO running, no RF
-* 260 ns after the LO starts, so that the IF coupling has settled (five of its time constants)
+* typical corner, so that the deck runs by hand; signoff puts its own corner in place
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerDIO.lib dio_tt
+.param vdd=1.2
+.include ../build/xschem/lna.spice
+.include ../build/xschem/mixer.spice
+.include ../build/xschem/bias.spice
+.include ../build/xschem/ifbuf.spice
 .include ../spice/coil.spice
 .include ../spice/frontend.spice
 .include ports.spice
+
+* 260 ns after the LO starts, so that the IF coupling has settled (five of its time constants)
 
 VDD vdd 0 {vdd}
 XRF rf_p rf_n terminated

@@ -2,22 +2,19 @@
 
 import math
 import os
-import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from anise import linearity, rf, waves
+from anise import linearity, ngspice, rf, waves
 from anise.errors import MeasurementError
 from anise.report import emit
 
 ROOT = Path.cwd()
 RUN = Path(os.environ["SIGNOFF_DIR"])
 OSDI = ROOT / "build" / "model" / "frontend.osdi"
-KIT_OSDI = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
 SOURCE = 100.0
 FOUR_OVER_PI = 4 / math.pi
 
@@ -35,10 +32,6 @@ MIXER_LEVELS = ("4m", "8m", "-8m")
 MODEL_LEVELS = ("-50", "-44")
 
 
-class SimulationError(Exception):
-    pass
-
-
 def prepare():
     for deck in (ROOT / "benches" / "model").glob("*.sp"):
         shutil.copy(deck, RUN / deck.name)
@@ -47,40 +40,14 @@ def prepare():
     for variable, name in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice")):
         text = Path(os.environ[variable]).read_text()
         if not text.strip():
-            raise SimulationError(f"{variable} names an empty file")
+            raise MeasurementError(f"{variable} names an empty file")
         (RUN / name).write_text(text)
-    if not OSDI.is_file():
-        raise SimulationError(f"{OSDI} is missing: run make model")
-
-    osdi = [KIT_OSDI / name for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    osdi.append(OSDI)
-    for path in osdi:
-        if not path.is_file():
-            raise SimulationError(f"{path} is missing")
-    lines = ["set num_threads=1", "set ngbehavior=hsa"] + [f"osdi {path}" for path in osdi]
-    (RUN / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def simulate(deck, outputs):
-    log = RUN / (Path(deck).stem + ".log")
-    with open(log, "w") as stream:
-        status = subprocess.run(["ngspice", "-b", deck], cwd=RUN, stdout=stream, stderr=subprocess.STDOUT).returncode
-    # ngspice exits 0 after errors inside .control, so the log is read too
-    errors = [line for line in log.read_text(errors="replace").splitlines() if re.search(r"\berror\b", line, re.I)]
-    if status != 0 or errors:
-        raise SimulationError(f"{deck}: ngspice exit {status}; {errors[:3]}")
-    for name in outputs:
-        path = RUN / name
-        if not path.is_file() or path.stat().st_size == 0:
-            raise SimulationError(f"{deck} wrote no {name}")
+    ngspice.write_spiceinit(RUN, OSDI)
 
 
 def read_ac(name, frequency):
     table = waves.read_table(RUN / name)
-    index = int(np.argmin(abs(table["frequency"] - frequency)))
-    if abs(table["frequency"][index] - frequency) > 1e-3 * frequency:
-        raise MeasurementError(f"{name} has no point at {frequency:.6g} Hz")
-    return table, index
+    return table, waves.point_at(table, frequency, 1e-3)
 
 
 def phasors(table, signal, frequencies, start, window):
@@ -114,7 +81,7 @@ def difference(table, positive, negative):
 def fit_lna():
     files = [f"lna_tones_{level}" for level in LNA_LEVELS]
     f1, f2 = LNA_TONES
-    amplitudes, gain, a3, cosine = two_tone_fit(
+    _, gain, a3, cosine = two_tone_fit(
         files,
         lambda table: difference(table, "v(rf_p)", "v(rf_n)"),
         lambda table: difference(table, "v(lna_p)", "v(lna_n)"),
@@ -130,8 +97,7 @@ def fit_lna():
     table, index = read_ac("lna_zout.txt", f1)
     impedance = -complex(table["zr"][index], table["zi"][index])
     resistance, _, pole = linearity.pole_from_impedance(f1, impedance)
-    return dict(gain=gain, a3=a3, cosine=cosine, ratio=ratio, resistance=resistance, pole=pole,
-                top=float(np.max(abs(amplitudes))))
+    return dict(gain=gain, a3=a3, cosine=cosine, ratio=ratio, resistance=resistance, pole=pole)
 
 
 def fit_mixer():
@@ -206,15 +172,11 @@ def model_intercept():
     """The least intercept of both products at both levels, and the IM3 slope between the levels."""
     intercepts, slopes, previous = [], [], None
     for level in MODEL_LEVELS:
-        table = waves.read_table(RUN / f"model_tones_{level}")
-        source = difference(table, "v(rf_src_p)", "v(rf_src_n)")
-        output = difference(table, "v(if_p)", "v(if_n)")
-        (emf,) = phasors(table, source, [2.460e9], MODEL_START, MODEL_WINDOW)
-        lower, upper, low, high = phasors(table, output, [10e6, 11e6, 9e6, 12e6], MODEL_START, MODEL_WINDOW)
-        p_in = rf.available_power_dbm(abs(emf), SOURCE)
-        fundamental = rf.db20((abs(lower) + abs(upper)) / 2)
-        product = rf.db20(math.sqrt(abs(low) * abs(high)))
-        intercepts += [rf.iip3_dbm(p_in, fundamental, rf.db20(abs(low))), rf.iip3_dbm(p_in, fundamental, rf.db20(abs(high)))]
+        tones = linearity.chain_tones(waves.read_table(RUN / f"model_tones_{level}"), MODEL_START, MODEL_WINDOW)
+        p_in = tones["p_in_dbm"]
+        fundamental = rf.db20((abs(tones["lower"]) + abs(tones["upper"])) / 2)
+        product = rf.db20(math.sqrt(abs(tones["low"]) * abs(tones["high"])))
+        intercepts += [rf.iip3_dbm(p_in, fundamental, rf.db20(abs(tones[side]))) for side in ("low", "high")]
         if previous is not None:
             slopes.append((product - previous[1]) / (p_in - previous[0]))
         previous = (p_in, product)
@@ -224,8 +186,8 @@ def model_intercept():
 
 def main():
     prepare()
-    simulate("lna.sp", ["lna_zout.txt"] + [f"lna_tones_{level}" for level in LNA_LEVELS])
-    simulate("mixer.sp", ["mixer_ac.txt"] + [f"mixer_tones_{level}" for level in MIXER_LEVELS])
+    ngspice.run(RUN, "lna.sp", ["lna_zout.txt"] + [f"lna_tones_{level}" for level in LNA_LEVELS])
+    ngspice.run(RUN, "mixer.sp", ["mixer_ac.txt"] + [f"mixer_tones_{level}" for level in MIXER_LEVELS])
     lna = fit_lna()
     mixer = fit_mixer()
 
@@ -235,9 +197,9 @@ def main():
         raise MeasurementError(f"the mixer's fit reaches {2 * mixer['top'] * 1e3:.1f} mV against a cutoff of {cutoff * 1e3:.1f} mV")
 
     rin, eta = write_parameters(lna, mixer)
-    simulate("gain.sp", ["model_gain.txt"])
-    simulate("twotone.sp", [f"model_tones_{level}" for level in MODEL_LEVELS])
-    simulate("chain.sp", ["chain_gain.txt"])
+    ngspice.run(RUN, "gain.sp", ["model_gain.txt"])
+    ngspice.run(RUN, "twotone.sp", [f"model_tones_{level}" for level in MODEL_LEVELS])
+    ngspice.run(RUN, "chain.sp", ["chain_gain.txt"])
 
     # blocks referred to the pins, as if matched to 100 ohm
     lna_iip3 = linearity.matched_dbm(linearity.intercept_amplitude(lna["gain"], lna["a3"]))
@@ -272,6 +234,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, MeasurementError, OSError, KeyError) as error:
+    except (MeasurementError, OSError, KeyError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

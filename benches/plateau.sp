@@ -1,5 +1,17 @@
 * plateau: gm of the degenerated RF device against Vgs, with vb_rf marked
+* typical corner, so that the deck runs by hand; signoff puts its own corner in place
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerDIO.lib dio_tt
+.param vdd=1.2
+.include ../build/xschem/lna.spice
+.include ../build/xschem/mixer.spice
+.include ../build/xschem/bias.spice
+.include ../build/xschem/ifbuf.spice
 .include ../spice/coil.spice
+.include ../spice/frontend.spice
+.include ports.spice
 
 VDD vdd 0 {vdd}
 XBIAS vdd 0 vb_lna vb_cas vb_rf vb_lo vb_bleed vb_sf vb_sink bias

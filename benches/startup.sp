@@ -1,4 +1,14 @@
 * startup: supply ramps of 1 us and 100 us from 0 V, every node at 0 V, LO at rest
+* typical corner, so that the deck runs by hand; signoff puts its own corner in place
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerDIO.lib dio_tt
+.param vdd=1.2
+.include ../build/xschem/lna.spice
+.include ../build/xschem/mixer.spice
+.include ../build/xschem/bias.spice
+.include ../build/xschem/ifbuf.spice
 .include ../spice/coil.spice
 .include ../spice/frontend.spice
 .include ports.spice

@@ -1,31 +1,13 @@
 """Two-tone table of the chain from the run folders that make twotone leaves."""
 
-import re
 import sys
-from collections import defaultdict
-from pathlib import Path
 
 from anise.errors import MeasurementError
-from anise.report import read_figures
-
-FIGURES = ("p_in_dbm", "gain_db", "fund_db", "im3_low_db", "im3_high_db", "iip3_low_dbm", "iip3_high_dbm")
-FOLDER = re.compile(r"(?P<corner>\w+?)_prf_(?P<level>-?[\d.]+)$")
-
-
-def records(top):
-    """Figures of each two-tone run, by corner and then by level."""
-    runs = defaultdict(dict)
-    for folder in sorted(Path(top).iterdir()):
-        match = FOLDER.match(folder.name)
-        if match:
-            runs[match["corner"]][float(match["level"])] = read_figures(folder / "post.log", FIGURES)
-    if not runs:
-        raise MeasurementError(f"{top}: no two-tone runs")
-    return runs
+from anise.report import twotone_records
 
 
 def main(top):
-    runs = records(top)
+    runs = twotone_records(top)
 
     print("| corner | tone (dBm) | gain (dB) | IIP3 from 9 MHz (dBm) | IIP3 from 12 MHz (dBm) | IM3 slope | fundamental slope |")
     print("| --- | --- | --- | --- | --- | --- | --- |")

@@ -168,3 +168,30 @@ that is still open is on ``signoff/pending``.
      - Kept measured; vb_lo now sits lower.
      - own row switch_gate_stress from the headroom bench, every corner: 1.586 V worst (ff_cold,
        extracted)
+
+Leaf cells redrawn as schematics
+--------------------------------
+
+The four leaf cells were typed out as xschem sheets by a script until the
+redraw; they are now drawn by hand and are the only source of the cells. The
+redrawn sheets were compared once with the last netlists of the typed-out
+sheets (commit 4fcc912, ``make netlists`` in a worktree at /tmp/before), device
+by device, with this command from the project's root::
+
+    for cell in lna mixer bias ifbuf; do
+      if diff <(grep -E '^(X|\.subckt)' /tmp/before/build/xschem/$cell.spice | sort) \
+              <(grep -E '^(X|\.subckt)' build/xschem/$cell.spice | sort); then
+        echo "$cell: $(grep -c '^X' build/xschem/$cell.spice) devices, names, nodes and parameters equal"
+      fi
+    done
+
+It printed::
+
+    lna: 10 devices, names, nodes and parameters equal
+    mixer: 20 devices, names, nodes and parameters equal
+    bias: 48 devices, names, nodes and parameters equal
+    ifbuf: 14 devices, names, nodes and parameters equal
+
+Only the ``*.PININFO`` comment changed: the bias cell's seven outputs are now
+declared as outputs. ``xschem/netlist.sh`` now refuses a netlist with an
+unnamed net (a wire end off its pin) and a port order unlike the symbol's.

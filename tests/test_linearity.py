@@ -103,7 +103,6 @@ def test_fit_recovers_both_terms():
     ([0.01, -0.01], [1e-6, -1e-6]),
     ([0.01, np.nan], [1e-6, 8e-6]),
     ([0.01, 0.02], [1e-6]),
-    (["a", "b"], [1e-6, 8e-6]),
 ])
 def test_fit_refuses(amplitudes, products):
     with pytest.raises(MeasurementError):

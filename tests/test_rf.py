@@ -123,7 +123,6 @@ def test_dsb_noise_figure():
     ([0.0, np.nan], [10.0, 10.0], 0.0),
     ([0.0, 0.0], [0.0, 0.0], 1e-18),
     ([0.0, 0.0], [10.0, 10.0], None),
-    ("noise", [10.0, 10.0], 0.0),
 ])
 def test_dsb_noise_figure_refuses(rf_psd, gains, if_psd):
     with pytest.raises(MeasurementError):

@@ -68,6 +68,17 @@ if grep -q 'IS MISSING' "$netlist"; then
     fail "$netlist has devices whose symbol was not found"
 fi
 grep -Eq "^\.subckt $cell( |\$)" "$netlist" || fail "$netlist has no .subckt $cell line"
-if [ -f "$here/$cell.cir" ] && [ "$(ports "$netlist")" != "$(ports "$here/$cell.cir")" ]; then
-    fail "port order of $netlist differs from $cell.cir"
+
+# a parent connects by the symbol's pin order
+symbol=$here/$cell.sym
+[ -f "$symbol" ] || fail "$symbol not found"
+pins=$(sed -n 's/^B 5 .*{name=\([^ }]*\).*/\1/p' "$symbol" | tr '\n' ' ')
+if [ "$(echo $(ports "$netlist"))" != "$(echo $cell $pins)" ]; then
+    fail "port order of $netlist differs from $cell.sym"
+fi
+
+# A wire end off its pin leaves a device on an unnamed net without any warning,
+# and every net of a leaf cell carries a label, so netN means a broken wire.
+if grep -Ev '^\*' "$netlist" | grep -Eqw 'net[0-9]+'; then
+    fail "$netlist has unnamed nets: $(grep -Eow 'net[0-9]+' "$netlist" | sort -u | tr '\n' ' ')"
 fi

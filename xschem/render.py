@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Render a leaf-cell schematic to a PNG for the datasheet.
 
-Usage: python3 xschem/render.py xschem/CELL.sch OUT.png
+Usage: python3 xschem/render.py xschem/CELL.sch OUT.png [WIDTH]
 
 xschem writes the sheet as SVG in batch mode; ImageMagick ignores the SVG's
 CSS classes, so each class's style is copied onto its elements, the strokes
@@ -63,23 +63,27 @@ def inline_styles(text):
                   lambda m: "" if UNEVALUATED.search(m.group(1)) else m.group(0), text)
 
 
-def render(schematic, png):
+def render(schematic, png, width=1400):
     with tempfile.TemporaryDirectory() as work:
         raw = Path(work) / "raw.svg"
         clean = Path(work) / "clean.svg"
         write_svg(schematic, raw)
-        clean.write_text(inline_styles(raw.read_text()))
-        subprocess.run(["convert", "-density", "250", "-background", "white", str(clean),
-                        "-flatten", "-trim", "-resize", "1400x1400>", str(png)],
+        text = raw.read_text()
+        clean.write_text(inline_styles(text))
+        # rasterise at least as wide as asked, then scale down
+        canvas = float(re.search(r'<svg[^>]* width="([\d.]+)"', text).group(1))
+        density = max(250, round(96 * 1.5 * width / canvas))
+        subprocess.run(["convert", "-density", str(density), "-background", "white", str(clean),
+                        "-flatten", "-trim", "+repage", "-resize", f"{width}x{width}>", "-alpha", "off", "-depth", "8", "-colors", "64", str(png)],
                        check=True, timeout=120)
 
 
 def main():
-    if len(sys.argv) != 3:
+    if len(sys.argv) not in (3, 4):
         sys.exit(__doc__)
     try:
-        render(Path(sys.argv[1]).resolve(), Path(sys.argv[2]).resolve())
-    except (RenderError, subprocess.SubprocessError, OSError) as error:
+        render(Path(sys.argv[1]).resolve(), Path(sys.argv[2]).resolve(), *map(int, sys.argv[3:]))
+    except (RenderError, subprocess.SubprocessError, OSError, ValueError) as error:
         sys.exit(f"render.py: {error}")
 
 

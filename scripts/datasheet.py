@@ -1,6 +1,6 @@
 """Write the generated tables of doc/datasheet.md and the README's results table.
 
-Usage: python3 doc/datasheet.py [RUN_FOLDER [TWOTONE_FOLDER]], by default
+Usage: python3 scripts/datasheet.py [RUN_FOLDER [TWOTONE_FOLDER]], by default
 build/signoff/anise and the folder that `make twotone` leaves.
 
 Reads spec/values.csv and spec/table.md as `signoff run signoff/anise.toml`
@@ -17,16 +17,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
-import twotone_table  # noqa: E402
 from anise.errors import MeasurementError  # noqa: E402
-from anise.report import read_figures  # noqa: E402
+from anise.report import CORNERS, read_figures, run_folders, twotone_records  # noqa: E402
 
-RUN = Path(sys.argv[1]).resolve() if len(sys.argv) > 1 else ROOT / "build/signoff/anise"
-RECORDS = Path(sys.argv[2]).resolve() if len(sys.argv) > 2 else \
-    ROOT / "build/signoff/twotone.sim.twotone/spec/twotone"
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_rbcs", "ff_hot_rbcs"]
+RUN, RECORDS = run_folders(sys.argv[1:], ROOT)
 
 # the specification's rows in the datasheet, with what each is and where it comes from
 CHARACTERISTICS = [
@@ -43,11 +38,11 @@ CHARACTERISTICS = [
 ]
 
 MARKERS = {
-    "results": ("<!-- results: written by doc/datasheet.py from the last whole signoff run -->",
+    "results": ("<!-- results: written by scripts/datasheet.py from the last whole signoff run -->",
                 "<!-- end of results -->"),
-    "characteristics": ("<!-- characteristics: written by doc/datasheet.py from the last whole signoff run -->",
+    "characteristics": ("<!-- characteristics: written by scripts/datasheet.py from the last whole signoff run -->",
                         "<!-- end of characteristics -->"),
-    "intercepts": ("<!-- intercepts: written by doc/datasheet.py from the last whole signoff run "
+    "intercepts": ("<!-- intercepts: written by scripts/datasheet.py from the last whole signoff run "
                    "and the two-tone record -->", "<!-- end of intercepts -->"),
 }
 
@@ -133,7 +128,7 @@ def characteristics(specs, table):
 
 def intercepts():
     try:
-        records = twotone_table.records(RECORDS)
+        records = twotone_records(RECORDS)
     except (MeasurementError, OSError) as error:
         fail(f"two-tone record: {error}")
     lines = ["| corner | model IIP3 (dBm) | record at -50 dBm | record at -44 dBm | model less record (dB) | "

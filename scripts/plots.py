@@ -1,16 +1,13 @@
 """Datasheet plots from the last whole signoff run and the recorded two-tone runs.
 
-Usage: python3 doc/plots.py [RUN_FOLDER [TWOTONE_FOLDER]], by default
+Usage: python3 scripts/plots.py [RUN_FOLDER [TWOTONE_FOLDER]], by default
 build/signoff/anise and the folder that `make twotone` leaves. The behavioural
 model is swept over input power with the parameters that the run's model bench
 fitted at each corner.
 """
 
 import math
-import os
-import re
 import shutil
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -23,17 +20,12 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
-import twotone_table  # noqa: E402
-from anise import analysis, rf, waves  # noqa: E402
+from anise import MeasurementError, analysis, linearity, ngspice, rf, waves  # noqa: E402
+from anise.report import CORNERS, run_folders, twotone_records  # noqa: E402
 
-RUN = Path(sys.argv[1]).resolve() if len(sys.argv) > 1 else ROOT / "build/signoff/anise"
-RECORDS = Path(sys.argv[2]).resolve() if len(sys.argv) > 2 else \
-    ROOT / "build/signoff/twotone.sim.twotone/spec/twotone"
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_rbcs", "ff_hot_rbcs"]
+RUN, RECORDS = run_folders(sys.argv[1:], ROOT)
 SWEEP = list(range(-60, -19, 4))
-KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
 def data(bench, corner, name):
@@ -87,33 +79,20 @@ def model_sweep(corner, folder):
     if "foreach level -50 -44" not in text:
         sys.exit("plots: benches/model/twotone.sp no longer sweeps -50 and -44 dBm")
     deck.write_text(text.replace("foreach level -50 -44", f"foreach level {levels}"))
-    osdi = [Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi" / name for name in KIT_OSDI]
-    osdi.append(ROOT / "build/model/frontend.osdi")
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {path}\n" for path in osdi))
-    result = subprocess.run(["ngspice", "-b", "twotone.sp"], cwd=folder, capture_output=True, text=True)
-    if result.returncode != 0 or re.search(r"\berror\b", result.stdout + result.stderr, re.I):
-        sys.exit(f"plots: the model sweep at {corner} failed")
+    ngspice.write_spiceinit(folder, ROOT / "build/model/frontend.osdi")
+    ngspice.run(folder, "twotone.sp", [f"model_tones_{level}" for level in SWEEP])
 
     sweep = []
     for level in SWEEP:
-        table = waves.read_table(folder / f"model_tones_{level}")
-        time = table["time"]
-
-        def tone(signal, frequency):
-            return abs(waves.phasor(time, signal, frequency, 50e-9, round(frequency * 1e-6)))
-
-        source = table["v(rf_src_p)"] - table["v(rf_src_n)"]
-        pins = table["v(rf_p)"] - table["v(rf_n)"]
-        output = table["v(if_p)"] - table["v(if_n)"]
-        fundamental = (tone(output, 10e6) + tone(output, 11e6)) / 2
-        product = math.sqrt(tone(output, 9e6) * tone(output, 12e6))
-        sweep.append((rf.available_power_dbm(tone(source, 2.46e9), 100.0),
-                      rf.db20(fundamental / tone(pins, 2.46e9)), rf.db20(product)))
+        tones = linearity.chain_tones(waves.read_table(folder / f"model_tones_{level}"), 50e-9, 1e-6)
+        fundamental = (abs(tones["lower"]) + abs(tones["upper"])) / 2
+        product = math.sqrt(abs(tones["low"]) * abs(tones["high"]))
+        sweep.append((tones["p_in_dbm"], rf.db20(fundamental / abs(tones["pins"])), rf.db20(product)))
     return np.array(sweep)
 
 
 def twotone():
-    records = twotone_table.records(RECORDS)
+    records = twotone_records(RECORDS)
     figure, (gain_axis, im3_axis) = plt.subplots(1, 2, figsize=(9, 3.8))
     with tempfile.TemporaryDirectory() as scratch:
         for corner in CORNERS:
@@ -139,6 +118,9 @@ def twotone():
 
 
 if __name__ == "__main__":
-    plateau()
-    s11()
-    twotone()
+    try:
+        plateau()
+        s11()
+        twotone()
+    except (MeasurementError, OSError) as error:
+        sys.exit(f"plots: {error}")

@@ -21,7 +21,7 @@ anise-downmix is a 2.45 GHz receive front end for the 2.4 GHz ISM radio of an in
 
 Figures from the whole run `signoff run signoff/anise.toml` that `.ci/run` made on a clean clone of this circuit. The LNA and mixer cores are drawn and extracted with capacitance only; the bias cell and IF buffer are schematic netlists from xschem (junction areas computed by the kit's sg13_lv models, estimated wire loads as cparasitic); coils have Q = 10. signoff labels every row "on the schematic" because two of the four cells are not drawn. iip3 comes from the Verilog-A model, fitted at each corner to the same circuit, and model_agreement compares the model's conversion gain with the transistors'. nf_dsb is an estimate from .noise (see the datasheet). Worst is the worst of the corners tt, ss_hot, ss_cold, ff_cold and the crossings ss_hot_rbcs and ff_hot_rbcs (slow or fast transistors with bcs passives, 1.08 V, 125 C); supply_rejection takes 8 mismatch samples at each of its four corners, and the rows named *_mismatch 8 at each of theirs. Rows from conv_gain_tt to nf_dsb are the specification's; the rest are the project's own. replica_feed is missed and on the pending list.
 
-<!-- results: written by doc/datasheet.py from the last whole signoff run -->
+<!-- results: written by scripts/datasheet.py from the last whole signoff run -->
 | row | limit | worst | where | status |
 | --- | --- | --- | --- | --- |
 | conv_gain_tt | at least 18 dB | 23.186 dB | tt | met on the schematic |
@@ -71,13 +71,14 @@ The reference is the design report "Analog front end (LNA and mixer) for a wirel
 
 Tools the project needs: ngspice 45, OpenVAF for the Verilog-A model, xschem with the IHP SG13G2 kit under `$PDK_ROOT`, Magic and KLayout (with its Python module) for the drawn cores, Python 3 with numpy, pytest and the klayout module (matplotlib for the plots), GNU make, and **signoff**, the sign-off command installed on this machine (`signoff help`). signoff judges what the project built against the locked limits; its last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-- `make` types the leaf cells out as xschem schematics (from `xschem/*.cir`, by `xschem/draw_schematic.py`; the schematics and symbols in `xschem/` are generated and committed), netlists them with xschem, and runs the chain at the typical corner, printing its figures.
+- `make` netlists the four leaf cells from their xschem schematics (`xschem/*.sch`, the cells' only source) with `xschem/netlist.sh`, which refuses a netlist with an unnamed net or a port order unlike the symbol's, and runs the chain at the typical corner, printing its figures.
 - `make model` compiles the Verilog-A model (`model/frontend.va`) with OpenVAF into `build/model/`. The model bench (`benches/model.py`, a command bench in `signoff/anise.toml`) fits it to the blocks at each corner and runs it against the transistors.
 - `make layout` draws the LNA and mixer cores with Magic (`layout/lna.tcl`, `layout/mixer.tcl`) into `build/layout/`; `doc/layout.md` describes them.
 - `make twotone` runs the chain's two-tone test (tones at 2.460 and 2.461 GHz, -50 and -44 dBm a tone) at every corner with the cores extracted and prints its table; `make crossings` runs each block's shortest bench at the crossings that CI does not run. Both are too long for CI, and their results are in `doc/recorded_runs.md`.
 - `make check` runs the tests (`python3 -m pytest tests`), the rule script below, and `signoff run` on every configuration in `signoff/` (the whole front end, and the LNA and mixer cores alone), printing each run's wall time, then prints `signoff/pending`.
 - `make rules` measures LU.b and the wide-metal spacing rules (M1.e and M1.f, Mn.e and Mn.f on Metal2 to Metal5, TM2.bR) on the drawn LNA and mixer (build/layout/lna.gds and build/layout/mixer.gds) with our own script, `layout/rules.py`, which prints every violation with its place in um and exits non-zero on a violation or on a file it cannot read. This is the specification's own measurement of two rules, separate from the kit's DRC that signoff runs.
-- `make plots` redraws the datasheet's plots (`doc/plateau.png`, `doc/s11.png`, `doc/twotone.png`) from the last whole run and the two-tone record, and `python3 doc/datasheet.py` rewrites the generated tables of `doc/datasheet.md` and the table above from the same runs.
+- `make figures` redraws the datasheet's pictures: the schematics (`xschem/render.py`), the drawn cores (`layout/render.py`) and, through `make plots`, the curves (`scripts/plots.py`, from the last whole run and the two-tone record). `make datasheet` (`scripts/datasheet.py`) rewrites the generated tables of `doc/datasheet.md` and the table above from the same runs.
+- Each deck in `benches/` carries the kit's typical-corner `.lib` lines, `.param vdd=1.2` and the cell netlists, so it runs by hand from a folder that holds the kit's `.spiceinit` (`PDK=ihp-sg13g2 ngspice -b ../benches/plateau.sp`), at ngspice's default 27 C. signoff puts its own corner's libraries, supply and temperature in place and drops the deck's copies of the cells it supplies. A deck carries no `.temp`, because signoff refuses a deck that sets its own temperature.
 
 `.ci/run` installs what these use and calls `make check`.
 
@@ -91,7 +92,7 @@ The rule script reads the top cell of each file, flattened, on a 1 nm grid, with
 
 | folder | holds |
 | --- | --- |
-| xschem/ | leaf-cell sources (`*.cir`), the generated schematics and symbols, the netlisting script |
+| xschem/ | the leaf cells' schematics and symbols, the netlisting and rendering scripts |
 | spice/ | frontend and coil subcircuits |
 | benches/ | ngspice decks, their Python post scripts, the model bench with its decks (benches/model/) and the two-tone table script |
 | model/ | the Verilog-A model of the chain |
@@ -99,4 +100,5 @@ The rule script reads the top cell of each file, flattened, on a 1 nm grid, with
 | anise/ | Python measurement code (numpy), tested under tests/ |
 | signoff/ | the configurations (the whole front end, the LNA and mixer cores), the copied locked limits, the pending list, and in records/ the configurations of the runs made outside CI |
 | tests/ | unit tests, their inputs (tests/cases/) and the planted faults (tests/faults/) |
-| doc/ | datasheet, review table, design failure notes, plots and their generators |
+| scripts/ | generators of the datasheet's tables and plots |
+| doc/ | datasheet, review table, design failure notes, recorded runs, and the pictures |

@@ -31,7 +31,7 @@ Minimum, typical and maximum are taken over the six corners of the sign-off run:
 
 In the column "from", "extracted core" means the whole front end with the LNA and mixer drawn and extracted (capacitance only) and the bias cell and IF buffer as schematic netlists, "model" the Verilog-A model fitted at each corner to that same circuit, and "estimate" the chain noise estimate described below. The run named "sign-off" is `signoff run signoff/anise.toml` as `.ci/run` made it on a clean clone.
 
-<!-- characteristics: written by doc/datasheet.py from the last whole signoff run -->
+<!-- characteristics: written by scripts/datasheet.py from the last whole signoff run -->
 | parameter | row | min | typ | max | unit | limit | from | run |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | conversion gain | conv_gain | 20.23 | 23.19 | 24.27 | dB | at least 18 | extracted core | sign-off |
@@ -52,7 +52,7 @@ The intercept row is held to the model, as the specification asks. The model agr
 
 The model is fitted to the blocks at each corner and then run as a chain with two tones at 2.460 and 2.461 GHz at -50 and -44 dBm a tone, the same levels as the transistor record that `make twotone` keeps (the whole chain, LNA and mixer extracted, 1 us window from 450 ns). The table sets the model's intercept beside the worst of the record's two products at each level. The block columns give each block's intercept referred to the pins, as if matched to 100 ohm, and the cascade of the two referred back to the available power.
 
-<!-- intercepts: written by doc/datasheet.py from the last whole signoff run and the two-tone record -->
+<!-- intercepts: written by scripts/datasheet.py from the last whole signoff run and the two-tone record -->
 | corner | model IIP3 (dBm) | record at -50 dBm | record at -44 dBm | model less record (dB) | LNA at the pins (dBm) | mixer at the pins (dBm) | cascade (dBm) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | tt | -14.49 | -14.64 | -14.49 | +0.15 | -4.2 | -14.7 | -14.55 |
@@ -67,7 +67,7 @@ The model lies within 0.5 dB of the transistor record at every corner, below it 
 
 ![Conversion gain and IM3 against input power, model and transistors](twotone.png)
 
-doc/twotone.png is drawn by doc/plots.py. The lines sweep the model from -60 to -20 dBm a tone with each corner's fitted parameters, and the dots are the transistor record. Above about -35 dBm a tone the two tones' peaks pass the switch current and the gain falls off steeply.
+doc/twotone.png is drawn by scripts/plots.py. The lines sweep the model from -60 to -20 dBm a tone with each corner's fitted parameters, and the dots are the transistor record. Above about -35 dBm a tone the two tones' peaks pass the switch current and the gain falls off steeply.
 
 ## How the model is fitted
 
@@ -93,7 +93,19 @@ The plateau bench sweeps a copy of the RF device with its coil against the schem
 
 ![S11 against 100 ohm from 2.25 to 2.65 GHz at every corner](s11.png)
 
-Both are drawn by doc/plots.py from the run folders of the sign-off run (plateau bench on the schematic device copy, sparam bench with the LNA extracted).
+Both are drawn by scripts/plots.py from the run folders of the sign-off run (plateau bench on the schematic device copy, sparam bench with the LNA extracted).
+
+## Schematics
+
+The four leaf cells as drawn in xschem (`xschem/*.sch`, rendered by `xschem/render.py`). Each sheet gives the reason for each size beside its device, once for a mirrored pair. The frontend subcircuit (`spice/frontend.spice`) joins them with the off-core coils.
+
+![LNA: cascode halves with their DC blocks and gate bias](schematic_lna.png)
+
+![Mixer: RF pair, bleeders, switching quad and loads](schematic_mixer.png)
+
+![Bias: beta multiplier with start-up and the generators of each bias line](schematic_bias.png)
+
+![IF buffer: AC-coupled followers in isolated p-wells with their sinks](schematic_ifbuf.png)
 
 ## Layout
 

@@ -1,6 +1,6 @@
 # Recorded runs
 
-Runs that the design review asks for once, outside CI. Each names how it was made and whether the LNA and mixer were extracted or schematic; no figure here is from the model, which is not built yet.
+Runs that the design review asks for once, outside CI. Each names how it was made and whether the LNA and mixer were extracted or schematic. Every figure here is from transistors; none is from the model.
 
 ## Crossing: ff transistors at 1.08 V and 125 C (design review R5), first cut
 
