@@ -69,7 +69,7 @@ The reference is the design report "Analog front end (LNA and mixer) for a wirel
 
 ## Building and checking
 
-Tools the project needs: ngspice 45, OpenVAF for the Verilog-A model, xschem with the IHP SG13G2 kit under `$PDK_ROOT`, Magic and KLayout (with its Python module) for the drawn cores, Python 3 with numpy, pytest and the klayout module (matplotlib for the plots), GNU make, and **signoff**, the sign-off command installed on this machine (`signoff help`). signoff judges what the project built against the locked limits; its last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+Tools the project needs: ngspice 45, OpenVAF for the Verilog-A model, xschem with the IHP SG13G2 kit under `$PDK_ROOT`, Magic and KLayout (with its Python module) for the drawn cores, Python 3 with numpy, pytest and the klayout module (matplotlib for the plots, ImageMagick with the DejaVu fonts for the schematic pictures), GNU make, and **signoff**, the sign-off command installed on this machine (`signoff help`). signoff judges what the project built against the locked limits; its last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 - `make` netlists the four leaf cells from their xschem schematics (`xschem/*.sch`, the cells' only source) with `xschem/netlist.sh`, which refuses a netlist with an unnamed net or a port order unlike the symbol's, and runs the chain at the typical corner, printing its figures.
 - `make model` compiles the Verilog-A model (`model/frontend.va`) with OpenVAF into `build/model/`. The model bench (`benches/model.py`, a command bench in `signoff/anise.toml`) fits it to the blocks at each corner and runs it against the transistors.
