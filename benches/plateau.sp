@@ -22,6 +22,7 @@ VDRAIN drain 0 0.45
 XMRF drain gate source 0 sg13_lv_nmos w=20u l=0.13u ng=12
 XLM source 0 coil l=1.5n
 
+.options reltol=1e-6 abstol=1e-15 vntol=1e-10
 .dc vgate 0.5 1.3 5m
 .control
 set wr_singlescale

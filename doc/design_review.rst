@@ -41,7 +41,8 @@ that is still open is on ``signoff/pending``.
        to vdd.
      - supply_rejection row (8 seeds at 4 corners); the psrr bench also prints the ripple on the RF
        gates. With the LNA and mixer extracted the gates carry 10 to 13 mV and the row holds with
-       1.3 dB to spare (31.3 dB, ss_cold sample 2, whole run of signoff/anise.toml). The margin
+       2.7 dB to spare (32.7 dB, ss_cold sample 2, whole run of signoff/anise.toml; 31.3 dB
+       before the redraw changed the mismatch draws, see below). The margin
        fell from 20 dB when the mixer was drawn: in scratch runs of the psrr deck at ss_cold
        without mismatch the IF ripple is 0.000 mV with the schematic mixer and 0.37 mV with the
        extracted one, and it falls to 0.16 mV when the wiring capacitance of either the LO gate
@@ -77,7 +78,8 @@ that is still open is on ``signoff/pending``.
        (switch_current_min_ma) and the cutoff referred to the pins (cutoff_pins_dbm); the model's
        intercept beside the transistor record (`make twotone`, same tones and levels, cores
        extracted) at every corner in the datasheet: the model lies 0.50 dB under to 0.15 dB over
-       the record (-17.72 against -17.19 dBm at ff_cold, -14.86 against -14.46 dBm at ss_cold);
+       the record (-17.72 against -17.19 dBm at ff_cold, -14.69 against -14.46 dBm at ss_cold);
+       the mixer's fit moves with the solver's tolerance (pending, model_fit_tolerance);
        least switch current 0.29 mA (ss_hot)
    * - R7
      - psrr and the extracted runs would take far longer than the CI budget.
@@ -128,7 +130,7 @@ that is still open is on ``signoff/pending``.
        The gate coils were retuned to 8.7 nH for the drawn LNA's input capacitance.
      - conv_gain on the extracted cores, now also at the CI corner ff_hot_rbcs: 20.23 dB worst
        (whole run); 20.43 dB worst on the schematic (`signoff sim signoff/anise.toml chain
-       --schematic`); conv_gain_mismatch, 8 samples at ss_hot_rbcs and ff_hot_rbcs, 19.83 dB
+       --schematic`); conv_gain_mismatch, 8 samples at ss_hot_rbcs and ff_hot_rbcs, 19.99 dB
        worst extracted; signoff/mixer.toml (SIGNOFF PASS)
    * - F2
      - The switch current is the small difference of two large currents set by 1/8.65 replicas;
@@ -138,8 +140,8 @@ that is still open is on ``signoff/pending``.
        fingers against the bleeders' 8 um; the switch current is now set by their width ratio
        (9.4% of the RF current) and not by a difference of mirrored unit currents.
      - own rows with 8 samples at tt, ss_cold, ss_hot_rbcs and ff_hot_rbcs, extracted (whole run):
-       rf_vds_margin_mismatch 0.106 V worst, switch_vds_mismatch 0.155 V, follower_low_mismatch
-       0.317 V; conv_gain_mismatch as in F1
+       rf_vds_margin_mismatch 0.103 V worst, switch_vds_mismatch 0.152 V, follower_low_mismatch
+       0.307 V; conv_gain_mismatch as in F1
    * - F3
      - The RF pair sat on the rising edge of gm (dgm/dVgs over gm 0.68 to 1.03 /V), and the chain's
        two-tone intercept at ff_cold was within 0.5 dB of the limit.
@@ -147,8 +149,9 @@ that is still open is on ``signoff/pending``.
      - vb_rf raised by a larger PTAT part (R2 23 um), so it sits 0.07 V under the gm peak where
        the supply allows; at 1.08 V the feed caps it near 1.0 V. The switch current follows the
        RF current (F2), which gave the intercept back at ff_cold (design failure notes).
-     - plateau_slope (every corner, at most 1.1 /V: 1.01 /V at ss_cold) and plateau_slope_tracking
-       (tt, ff_cold, ff_hot_rbcs, at most 0.5 /V: 0.46 /V worst); the two-tone record at every
+     - plateau_slope (every corner, at most 1.1 /V: 0.99 /V at ss_cold) and plateau_slope_tracking
+       (tt, ff_cold, ff_hot_rbcs, at most 0.5 /V: 0.44 /V worst at ff_cold), with the plateau
+       sweep's solver tolerance tightened (design failure notes); the two-tone record at every
        corner with the cores extracted (`make twotone`, recorded runs); the iip3 row (model, every
        corner): -17.72 dBm worst at ff_cold, 0.28 dB inside the limit. The planted fault plateau_replica_wide draws the vb_rf generator's
        RF-type device ten times too wide and is caught by iip3 in the whole run (the model reads -18.72 dBm at tt, -21.54 at ff_cold
@@ -193,5 +196,14 @@ It printed::
     ifbuf: 14 devices, names, nodes and parameters equal
 
 Only the ``*.PININFO`` comment changed: the bias cell's seven outputs are now
-declared as outputs. ``xschem/netlist.sh`` now refuses a netlist with an
+declared as outputs. The devices are listed in a new order, and the mismatch
+samples draw their deviations in that order, so the sampled rows moved in the
+first whole run after the redraw (clean clone of commit aa682b5) while every
+row still held: supply_rejection 31.3 to 32.7 dB, rf_vds_margin_mismatch 0.106
+to 0.103 V, switch_vds_mismatch 0.155 to 0.152 V, follower_low_mismatch 0.317
+to 0.307 V, conv_gain_mismatch 19.84 to 19.99 dB. Two figures without
+mismatch moved too, and that showed solver noise in their benches: the plateau
+slope at ff_cold (0.459 to 0.420 /V, now measured at tighter tolerance) and
+the model's intercept at ss_cold (-14.86 to -14.69 dBm, pending as
+model_fit_tolerance). Both are in the design failure notes. ``xschem/netlist.sh`` now refuses a netlist with an
 unnamed net (a wire end off its pin) and a port order unlike the symbol's.

@@ -39,8 +39,8 @@ In the column "from", "extracted core" means the whole front end with the LNA an
 | LNA noise figure at 2.45 GHz | nf_lna | 1.852 | 2.339 | 3.008 | dB | at most 5 | extracted core | sign-off |
 | chain DSB noise figure (estimate) | nf_dsb | 3.685 | 4.814 | 6.55 | dB | at most 9 (stretch) | estimate | sign-off |
 | IIP3, tones at 2.460 and 2.461 GHz | iip3 | -17.72 | -14.49 | -14.49 | dBm | at least -18 | model | sign-off |
-| model against transistors, gain | model_agreement | 0.001936 | 0.07381 | 0.1001 | dB | at most 1 | model and extracted core | sign-off |
-| rejection of 20 mV supply ripple at 10 MHz | supply_rejection | 31.34 | - | 41.92 | dB | at least 30 | extracted core | sign-off |
+| model against transistors, gain | model_agreement | 0.001936 | 0.07381 | 0.1011 | dB | at most 1 | model and extracted core | sign-off |
+| rejection of 20 mV supply ripple at 10 MHz | supply_rejection | 32.71 | - | 42.92 | dB | at least 30 | extracted core | sign-off |
 | supply power | power | - | 20.99 | - | mW | at most 24 | extracted core | sign-off |
 | supply current after start-up | startup_current | 10.81 | 17.25 | 19.09 | mA | at least 5 | extracted core | sign-off |
 | start-up time | startup_time | 2.953 | 3.861 | 4.292 | us | at most 10 | extracted core | sign-off |
@@ -57,13 +57,13 @@ The model is fitted to the blocks at each corner and then run as a chain with tw
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | tt | -14.49 | -14.64 | -14.49 | +0.15 | -4.2 | -14.7 | -14.55 |
 | ss_hot | -17.05 | -16.86 | -16.88 | -0.17 | -3.5 | -17.4 | -17.01 |
-| ss_cold | -14.86 | -14.47 | -14.46 | -0.39 | -4.8 | -15.2 | -14.94 |
+| ss_cold | -14.69 | -14.47 | -14.46 | -0.22 | -4.8 | -15.0 | -14.77 |
 | ff_cold | -17.72 | -17.19 | -17.23 | -0.50 | -6.2 | -17.8 | -17.61 |
 | ss_hot_rbcs | -15.34 | -14.99 | -15.19 | -0.15 | -2.6 | -15.4 | -15.07 |
 | ff_hot_rbcs | -16.97 | -16.87 | -16.93 | -0.04 | 2.9 | -17.2 | -16.83 |
 <!-- end of intercepts -->
 
-The model lies within 0.5 dB of the transistor record at every corner, below it at five of the six. It adds the LNA's and the mixer's third-order products in phase, while in the fits each block's product lies 10 to 40 degrees from opposing its tones (the cosines in the model bench's log), so the transistors' products partly miss each other. The LNA's product at ff_hot_rbcs lies 67 degrees off, and the bench takes a term that far from either sign as compressive, but it is 20 dB weaker than the mixer's there. The lowest figure is at ff_cold, 0.28 dB inside the limit, where the RF pair's gm curve bends most sharply at vb_rf (d2gm/dVgs2 over gm of -8.2 /V^2 against -4.7 /V^2 at tt, plateau bench of the same run) and the chain's gain is highest.
+The model lies within 0.5 dB of the transistor record at every corner, below it at five of the six. The mixer's fit is not yet converged in the solver's tolerance: at ss_cold a tenfold tighter tolerance lowered the model's intercept by about 0.7 dB (design failure notes), which is more than the 0.28 dB margin at ff_cold, so the iip3 row is open on the pending list until that study is done. It adds the LNA's and the mixer's third-order products in phase, while in the fits each block's product lies 10 to 40 degrees from opposing its tones (the cosines in the model bench's log), so the transistors' products partly miss each other. The LNA's product at ff_hot_rbcs lies 67 degrees off, and the bench takes a term that far from either sign as compressive, but it is 20 dB weaker than the mixer's there. The lowest figure is at ff_cold, 0.28 dB inside the limit, where the RF pair's gm curve bends most sharply at vb_rf (d2gm/dVgs2 over gm of -8.2 /V^2 against -4.7 /V^2 at tt, plateau bench of the same run) and the chain's gain is highest.
 
 ![Conversion gain and IM3 against input power, model and transistors](twotone.png)
 

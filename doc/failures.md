@@ -75,7 +75,7 @@ Our rule script found eleven places where Metal3 ran 0.22 or 0.23 um beside Meta
 
 ## Supply rejection lost in the drawn mixer
 
-With the mixer drawn, supply_rejection fell to 31.3 dB at ss_cold (sample 2), against 30 dB. Scratch runs traced the IF ripple to the LO gate routes, which leave on different metals where the p and n sides cross, so the LO leaks unequally into the RF path. More decoupling on vb_rf did not help. The mend is gate routes that change layer at their crossing; it is not made yet, and the row holds.
+With the mixer drawn, supply_rejection fell to 31.3 dB at ss_cold (sample 2), against 30 dB (32.7 dB since the redraw of the leaf cells changed the mismatch draws). Scratch runs traced the IF ripple to the LO gate routes, which leave on different metals where the p and n sides cross, so the LO leaks unequally into the RF path. More decoupling on vb_rf did not help. The mend is gate routes that change layer at their crossing; it is not made yet, and the row holds.
 
 ## Gain compression read the mixer's intercept low
 
@@ -96,3 +96,17 @@ Inside a foreach with alterparam and reset, `@n.xpbp.nsg13_lv_pmos[ids]` kept on
 ## The planted fault stopped the model bench
 
 With the plateau fault in, the mixer's fit levels reached more than half the cutoff at the fast corners, so the bench stopped and gave no value instead of catching the fault. The fit levels are now 4 and 8 mV, which give the same intercept as 6 and 12 mV within 0.6% without the fault.
+
+## The plateau slope carried the solver's noise
+
+After the leaf cells were redrawn (same devices, new order), the plateau bench's slope at ff_cold read 0.420 /V instead of 0.459 /V with an unchanged vb_rf. The DC sweep's drain current carried noise up to 1e-3 of itself at ngspice's default tolerances, which the first and second derivatives of a 5 mV sweep magnify, and the device order changed that noise. The plateau deck now sets reltol 1e-6, abstol 1e-15 and vntol 1e-10, and both netlist orders give 0.441 /V at ff_cold. The slope reads 0.99 /V at ss_cold and 0.44 /V worst where it must track.
+
+## The model's mixer fit depends on the solver's tolerance
+
+The same redraw moved the model's intercept at ss_cold from -14.86 to -14.69 dBm, through the mixer's fit (cosine -0.908 to -0.877). Runs of the model bench at ss_cold with the old and the new device order, at three tolerances of the mixer deck:
+
+1. reltol 1e-4 (as used): mixer at the pins -15.22 and -15.03 dBm, chain -14.86 and -14.69 dBm.
+2. reltol 1e-4, vntol 1e-9: mixer -15.25 and -15.32 dBm, chain -14.89 and -14.95 dBm, 4.5 min a corner.
+3. reltol 1e-5, vntol 1e-9: mixer -15.88 and -16.00 dBm, chain -15.48 and -15.58 dBm, 6.9 min a corner.
+
+The fit has not settled at 1e-5, and the ff_cold margin of the iip3 row (0.28 dB) is smaller than these moves, so the row's verdict rests on a tolerance study that is not done yet. The bench keeps reltol 1e-4, and the item is on the pending list (model_fit_tolerance).
