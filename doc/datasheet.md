@@ -63,7 +63,7 @@ The model is fitted to the blocks at each corner and then run as a chain with tw
 | ff_hot_rbcs | -16.97 | -16.87 | -16.93 | -0.04 | 2.9 | -17.2 | -16.83 |
 <!-- end of intercepts -->
 
-The model lies within 0.5 dB of the transistor record at every corner, below it at five of the six. The mixer's fit is not yet converged in the solver's tolerance: at ss_cold a tenfold tighter tolerance lowered the model's intercept by about 0.7 dB (design failure notes), which is more than the 0.28 dB margin at ff_cold, so the iip3 row is open on the pending list until that study is done. It adds the LNA's and the mixer's third-order products in phase, while in the fits each block's product lies 10 to 40 degrees from opposing its tones (the cosines in the model bench's log), so the transistors' products partly miss each other. The LNA's product at ff_hot_rbcs lies 67 degrees off, and the bench takes a term that far from either sign as compressive, but it is 20 dB weaker than the mixer's there. The lowest figure is at ff_cold, 0.28 dB inside the limit, where the RF pair's gm curve bends most sharply at vb_rf (d2gm/dVgs2 over gm of -8.2 /V^2 against -4.7 /V^2 at tt, plateau bench of the same run) and the chain's gain is highest.
+The model lies within 0.5 dB of the transistor record at every corner, below it at five of the six. The mixer's fit is not yet converged in the solver's tolerance: at ss_cold a tenfold tighter tolerance lowered the model's intercept by about 0.7 dB (design failure notes), which is more than the 0.28 dB margin at ff_cold, so the iip3 verdict stays open on the pending list (model_fit_tolerance) until that study is done. It adds the LNA's and the mixer's third-order products in phase, while in the fits each block's product lies 10 to 40 degrees from opposing its tones (the cosines in the model bench's log), so the transistors' products partly miss each other. The LNA's product at ff_hot_rbcs lies 67 degrees off, and the bench takes a term that far from either sign as compressive, but it is 20 dB weaker than the mixer's there. The lowest figure is at ff_cold, 0.28 dB inside the limit, where the RF pair's gm curve bends most sharply at vb_rf (d2gm/dVgs2 over gm of -8.2 /V^2 against -4.7 /V^2 at tt, plateau bench of the same run) and the chain's gain is highest.
 
 ![Conversion gain and IM3 against input power, model and transistors](twotone.png)
 
