@@ -151,7 +151,8 @@ that is still open is on ``signoff/pending``.
        RF current (F2), which gave the intercept back at ff_cold (design failure notes).
      - plateau_slope (every corner, at most 1.1 /V: 0.99 /V at ss_cold) and plateau_slope_tracking
        (tt, ff_cold, ff_hot_rbcs, at most 0.5 /V: 0.44 /V worst at ff_cold), with the plateau
-       sweep's solver tolerance tightened (design failure notes); the two-tone record at every
+       sweep's solver tolerance tightened (``signoff sim signoff/anise.toml plateau`` at each
+       corner, bias cell schematic; design failure notes); the two-tone record at every
        corner with the cores extracted (`make twotone`, recorded runs); the iip3 row (model, every
        corner): -17.72 dBm worst at ff_cold, 0.28 dB inside the limit. The planted fault plateau_replica_wide draws the vb_rf generator's
        RF-type device ten times too wide and is caught by iip3 in the whole run (the model reads -18.72 dBm at tt, -21.54 at ff_cold

@@ -19,7 +19,7 @@ anise-downmix is a 2.45 GHz receive front end for the 2.4 GHz ISM radio of an in
 
 ## Results
 
-Figures from the whole run `signoff run signoff/anise.toml` that `.ci/run` made on a clean clone of this circuit. The LNA and mixer cores are drawn and extracted with capacitance only; the bias cell and IF buffer are schematic netlists from xschem (junction areas computed by the kit's sg13_lv models, estimated wire loads as cparasitic); coils have Q = 10. signoff labels every row "on the schematic" because two of the four cells are not drawn. iip3 comes from the Verilog-A model, fitted at each corner to the same circuit, and model_agreement compares the model's conversion gain with the transistors'. nf_dsb is an estimate from .noise (see the datasheet). Worst is the worst of the corners tt, ss_hot, ss_cold, ff_cold and the crossings ss_hot_rbcs and ff_hot_rbcs (slow or fast transistors with bcs passives, 1.08 V, 125 C); supply_rejection takes 8 mismatch samples at each of its four corners, and the rows named *_mismatch 8 at each of theirs. Rows from conv_gain_tt to nf_dsb are the specification's; the rest are the project's own. replica_feed is missed and on the pending list, and so is the model fit's dependence on the solver tolerance (model_fit_tolerance), on which the iip3 row's 0.28 dB margin rests.
+Figures from the whole run `signoff run signoff/anise.toml` that `.ci/run` made on a clean clone of commit aa682b5. The plateau rows there predate the plateau deck's tighter solver tolerance; with it, `signoff sim signoff/anise.toml plateau` at each corner reads plateau_slope 0.99 /V worst (ss_cold) and plateau_slope_tracking 0.44 /V worst (ff_cold). The LNA and mixer cores are drawn and extracted with capacitance only; the bias cell and IF buffer are schematic netlists from xschem (junction areas computed by the kit's sg13_lv models, estimated wire loads as cparasitic); coils have Q = 10. signoff labels every row "on the schematic" because two of the four cells are not drawn. iip3 comes from the Verilog-A model, fitted at each corner to the same circuit, and model_agreement compares the model's conversion gain with the transistors'. nf_dsb is an estimate from .noise (see the datasheet). Worst is the worst of the corners tt, ss_hot, ss_cold, ff_cold and the crossings ss_hot_rbcs and ff_hot_rbcs (slow or fast transistors with bcs passives, 1.08 V, 125 C); supply_rejection takes 8 mismatch samples at each of its four corners, and the rows named *_mismatch 8 at each of theirs. Rows from conv_gain_tt to nf_dsb are the specification's; the rest are the project's own. replica_feed is missed and on the pending list, and so is the model fit's dependence on the solver tolerance (model_fit_tolerance), on which the iip3 row's 0.28 dB margin rests.
 
 <!-- results: written by scripts/datasheet.py from the last whole signoff run -->
 | row | limit | worst | where | status |

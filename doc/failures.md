@@ -99,7 +99,7 @@ With the plateau fault in, the mixer's fit levels reached more than half the cut
 
 ## The plateau slope carried the solver's noise
 
-After the leaf cells were redrawn (same devices, new order), the plateau bench's slope at ff_cold read 0.420 /V instead of 0.459 /V with an unchanged vb_rf. The DC sweep's drain current carried noise up to 1e-3 of itself at ngspice's default tolerances, which the first and second derivatives of a 5 mV sweep magnify, and the device order changed that noise. The plateau deck now sets reltol 1e-6, abstol 1e-15 and vntol 1e-10, and both netlist orders give 0.441 /V at ff_cold. The slope reads 0.99 /V at ss_cold and 0.44 /V worst where it must track.
+After the leaf cells were redrawn (same devices, new order), the plateau bench's slope at ff_cold read 0.420 /V instead of 0.459 /V with an unchanged vb_rf. The DC sweep's drain current carried noise up to 1e-3 of itself at ngspice's default tolerances, which the first and second derivatives of a 5 mV sweep magnify, and the device order changed that noise. The plateau deck now sets reltol 1e-6, abstol 1e-15 and vntol 1e-10, and both netlist orders give 0.441 /V at ff_cold. With it the slope reads 0.99 /V at ss_cold and 0.44 /V worst where it must track (`signoff sim signoff/anise.toml plateau` at each corner).
 
 ## The model's mixer fit depends on the solver's tolerance
 
