@@ -32,8 +32,9 @@ build/model/frontend.osdi: model/frontend.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-chain: netlists
-	signoff sim signoff/anise.toml chain --corner tt
+# the typical chain alone, with the cores drawn and extracted
+chain: netlists layout
+	signoff sim signoff/anise.toml chain --corner tt --samples 0
 
 # the chain's two-tone run at every corner and two levels, too long for CI
 TWOTONE_RUNS := build/signoff/twotone.sim.twotone/spec/twotone
@@ -42,7 +43,7 @@ twotone: netlists layout
 	PYTHONPATH=. $(PYTHON) benches/twotone_table.py $(TWOTONE_RUNS)
 
 # each block's shortest bench at the crossings that CI does not run
-CROSSINGS := ss_cold_rbcs ff_cold_rwcs ff_hot_rwcs
+CROSSINGS := ss_hot ss_cold_rbcs ff_cold_rwcs ff_hot_rwcs
 CROSSING_BENCHES := sparam noise plateau headroom startup chain
 crossings: netlists layout
 	@for corner in $(CROSSINGS); do \
