@@ -80,3 +80,22 @@ def settling_time(t, y, start, tolerance=0.02, final_window=None):
             f"y settles at {settled:.6g} s, after the final window begins at {window_start:.6g} s"
         )
     return float(settled - start)
+
+
+def at_crossings(drive, values):
+    """values at every zero crossing of drive, each interpolated linearly between its two samples.
+
+    drive and values are sampled at the same times. A sample that is exactly
+    zero counts as a crossing once.
+    """
+    drive, values = _checks.samples(drive, values, "drive", "values", 2)
+    sign = np.sign(drive)
+    before = np.flatnonzero((sign[:-1] * sign[1:]) < 0)
+    zeros = np.flatnonzero(sign == 0)
+    if len(before) + len(zeros) == 0:
+        raise MeasurementError("the drive never crosses zero")
+
+    fraction = drive[before] / (drive[before] - drive[before + 1])
+    crossed = values[before] + fraction * (values[before + 1] - values[before])
+    order = np.argsort(np.concatenate((before + fraction, zeros)))
+    return np.concatenate((crossed, values[zeros]))[order]

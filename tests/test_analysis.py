@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from anise import MeasurementError
-from anise.analysis import derivatives, settling_time, value_at
+from anise.analysis import at_crossings, derivatives, settling_time, value_at
 
 
 def cubic(x):
@@ -112,3 +112,28 @@ def test_settling_refuses():
         settling_time(t, 1 - np.exp(-t / 0.01), -0.1)
     with pytest.raises(MeasurementError):
         settling_time(t, np.maximum(0.0, 0.5 - t), 0.0)
+
+
+# values at the zero crossings of a drive
+
+
+def test_at_crossings_of_sine():
+    t = np.linspace(0.0, 1.0, 1001)
+    crossings = (np.arange(1, 7) * np.pi - 0.1) / (6 * np.pi)
+    values = at_crossings(np.sin(6 * np.pi * t + 0.1), 3 * t - 1)
+    assert np.allclose(values, 3 * crossings - 1, atol=1e-9)
+
+
+def test_at_crossings_both_directions_and_exact_zero():
+    drive = np.array([2.0, -2.0, -1.0, 0.0, 1.0, 3.0, -1.0])
+    values = np.array([10.0, 20.0, 0.0, 5.0, 0.0, 40.0, 80.0])
+    assert np.allclose(at_crossings(drive, values), [15.0, 5.0, 70.0])
+
+
+def test_at_crossings_refuses():
+    with pytest.raises(MeasurementError):
+        at_crossings([1.0, 2.0, 0.5, 3.0], [0.0, 1.0, 2.0, 3.0])
+    with pytest.raises(MeasurementError):
+        at_crossings([1.0, -1.0, 1.0], [0.0, 1.0])
+    with pytest.raises(MeasurementError):
+        at_crossings([1.0, float("nan"), -1.0], [0.0, 1.0, 2.0])
