@@ -44,7 +44,7 @@ twotone: netlists layout
 
 # each block's shortest bench at the crossings that CI does not run
 CROSSINGS := ss_hot ss_cold_rbcs ff_cold_rwcs ff_hot_rwcs
-CROSSING_BENCHES := sparam noise plateau headroom startup chain
+CROSSING_BENCHES := sparam noise plateau psrr startup chain
 crossings: netlists layout
 	@for corner in $(CROSSINGS); do \
 	  for bench in $(CROSSING_BENCHES); do \
