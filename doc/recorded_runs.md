@@ -32,6 +32,79 @@ Made in a copy of the project whose chain deck ran 1 us instead of 250 ns and wh
 
 Both lie within the 0.05 dB that the review allows, so the CI run keeps 250 ns.
 
+## Time step and solver of the psrr and chain benches (design review P4)
+
+The psrr and chain benches take most of the whole run's CPU time, so we tried two settings on each: a 20 ps step in place of 10 ps (both the print step and the largest step of `.tran`), and ngspice's KLU matrix solver in place of its default, Sparse 1.3. A setting may go into a bench only if every figure the bench prints moves by less than 0.1 dB, or 2 mV for a voltage, at the bench's binding corner. Neither saves CPU time, so both benches keep 10 ps and the default solver.
+
+For psrr the binding corner is ss_cold, which holds the lowest supply_rejection of the last whole run (sample 2), the lowest RF margin and the lowest replica feed. For the chain it is ff_hot_rbcs, where the nominal conversion gain is lowest of the five corners. The chain bench prints no intercept; iip3 comes from the model bench, whose own decks this study leaves alone.
+
+Each study deck in `signoff/records/timestep/` is its bench's deck with one setting changed, read by the bench's own post script. The runs were made with the LNA and mixer extracted and the bias cell and IF buffer schematic, as in CI:
+
+```
+signoff sim signoff/anise.toml psrr --corner ss_cold --samples 2
+signoff sim signoff/records/timestep.toml psrr_20ps --corner ss_cold --samples 0
+signoff sim signoff/records/timestep.toml psrr_klu --corner ss_cold --samples 0
+signoff sim signoff/anise.toml chain --corner ff_hot_rbcs --samples 0
+signoff sim signoff/records/timestep.toml chain_20ps --corner ff_hot_rbcs --samples 0
+signoff sim signoff/records/timestep.toml chain_klu --corner ff_hot_rbcs --samples 0
+```
+
+The tables compare the nominal runs. CPU time is the user time of the `signoff sim` call, one ngspice thread, with other simulations sharing the machine, so it varies by about 5% from run to run. For the psrr bench it is the mean of its three runs at ss_cold (nominal and samples 1 and 2).
+
+| psrr figure | 10 ps, Sparse (bench) | 20 ps | change | KLU | change |
+| --- | --- | --- | --- | --- | --- |
+| rejection_db | 34.586 | 34.523 | -0.063 dB | 34.588 | +0.002 dB |
+| if_ripple_mv | 0.37301 | 0.37573 | +0.0027 mV | 0.37295 | -0.0001 mV |
+| supply_ripple_mv | 20 | 20 | 0 | 20 | 0 |
+| vb_rf_ripple_mv | 13.683 | 13.683 | 0 | 13.683 | 0 |
+| rf_gate_ripple_mv | 13.004 | 13.004 | 0 | 13.004 | 0 |
+| rf_vds_margin_min_v | 0.12261 | 0.12222 | -0.39 mV | 0.12229 | -0.32 mV |
+| switch_vds_cross_min_v | 0.19141 | 0.19141 | 0 | 0.19141 | 0 |
+| switch_gate_max_v | 1.3899 | 1.3899 | 0 | 1.3899 | 0 |
+| bleeder_vsd_min_v | 0.44782 | 0.44760 | -0.22 mV | 0.44780 | -0.02 mV |
+| switch_share | 0.12658 | 0.12685 | +0.00027 | 0.12658 | 0 |
+| lna_cascode_vds_min_v | 0.59706 | 0.59704 | -0.02 mV | 0.59706 | 0 |
+| lna_input_vds_min_v | 0.35273 | 0.35273 | 0 | 0.35273 | 0 |
+| follower_out_min_v | 0.33529 | 0.33542 | +0.13 mV | 0.33529 | 0 |
+| follower_out_max_v | 0.33529 | 0.33542 | +0.13 mV | 0.33529 | 0 |
+| rf_feed_v, replica_feed_min_v | 0.047113 | 0.047113 | 0 | 0.047113 | 0 |
+| sf_feed_v | 0.11036 | 0.11031 | -0.05 mV | 0.11036 | 0 |
+| vb_rf_v | 1.0257 | 1.0257 | 0 | 1.0257 | 0 |
+| vb_sf_v | 0.95655 | 0.95666 | +0.11 mV | 0.95655 | 0 |
+| vb_lo_v | 1.0142 | 1.0142 | 0 | 1.0142 | 0 |
+| vb_lna_v | 0.54407 | 0.54407 | 0 | 0.54407 | 0 |
+| vb_bleed_v | 0.33405 | 0.33408 | +0.03 mV | 0.33405 | 0 |
+| CPU seconds per run | 207 | 217 to 227 | | 193 to 200 | |
+
+psrr at ss_cold, nominal, on the schematic with the LNA and mixer extracted, from the commands above (each study deck run twice, with the same figures).
+
+| chain figure | 10 ps, Sparse (bench) | 20 ps | change | KLU | change |
+| --- | --- | --- | --- | --- | --- |
+| conv_gain_db | 20.234 | 19.811 | -0.423 dB | 20.234 | 0 |
+| if_out_mv | 43.560 | 41.951 | -1.61 mV (-0.33 dB) | 43.560 | 0 |
+| rf_pin_mv | 4.2401 | 4.2874 | +0.047 mV (+0.10 dB) | 4.2401 | 0 |
+| power_mw | 20.201 | 20.201 | 0 | 20.201 | 0 |
+| CPU seconds per run | 93 | 88 to 94 | | 84 to 91 | |
+
+chain at ff_hot_rbcs, nominal, on the schematic with the LNA and mixer extracted, from the commands above (each study deck run twice, with the same figures).
+
+At 20 ps the psrr figures hold the rule but the chain's gain falls by 0.42 dB, so the coarser step fails for the chain. It would not have paid in either bench. A scratch copy of the chain deck with `rusage all` after `run` (ff_hot_rbcs, not kept) shows why: ngspice's truncation-error control already holds the step near 10 to 15 ps, so at 20 ps it accepts 17499 points but rejects 5223 (25247 and 710 at 10 ps), and the Newton iterations fall by only 7% (73355 against 78675). Loading the devices takes 92 of the 101 s and factoring and solving the matrix about 5 s, so a faster solver cannot gain more than about 5%. KLU gave the same chain figures to five digits and moved the psrr RF margin by 0.3 mV. Its runs took from 10% less to 1% more time than the default solver's (96 s against 95 s for the chain at tt, run side by side), which is within the spread of the run times, so we keep the default solver rather than change the sign-off decks for a gain we cannot show.
+
+The CPU time of one run of each bench at tt, with the benches as they stand, and the number of runs that the whole run of `signoff/anise.toml` makes of each:
+
+| bench | CPU seconds per run at tt | runs in the whole run |
+| --- | --- | --- |
+| psrr | 145 | 45 (8 samples at each of the five corners, as switch_vds_mismatch adds ff_hot_rbcs, and one plain run at each) |
+| chain | 94 | 21 (8 samples at ss_hot_rbcs and ff_hot_rbcs, and one plain run at each corner) |
+| model | 258 | 5, and 5 more under the plateau_replica_wide fault |
+| chainnoise | 104 | 5 |
+| startup | 48 | 5, and 5 more under the startup_gate_tied fault |
+| sparam, noise, plateau | about 1 | 5 each |
+
+Each from `signoff sim signoff/anise.toml BENCH --corner tt --samples 0`, on the schematic with the LNA and mixer extracted, with up to six simulations sharing the 8 cores.
+
+At these rates the whole run needs about 200 CPU minutes, or 25 minutes on 8 cores if every core were busy throughout. The other corners run longer (a psrr run takes 207 s at ss_cold against 145 s at tt), and the model bench, the chain noise bench and the plateau fault added 15 to 19 minutes after the other runs in the last three measured whole runs, which took 39 to 43 minutes. Since neither bench changes, we expect about 40 minutes on 8 cores again. This is an estimate, because no whole run was made for this study.
+
 ## Crossings outside CI, drawn cores
 
 `make crossings` runs each block's shortest bench with `signoff sim signoff/records/crossings.toml BENCH --corner C --samples 0`, the LNA and mixer extracted, the bias cell and IF buffer schematic. The crossings that CI already runs (ss_cold, ss_hot_rbcs, ff_hot_rbcs) are in the whole run. Corners: ss_cold_rbcs (slow transistors, bcs passives, 1.08 V, -40 C), ff_cold_rwcs (fast transistors, wcs passives, 1.32 V, -40 C), ff_hot_rwcs (fast transistors, wcs passives, 1.08 V, 125 C).
