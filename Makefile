@@ -7,7 +7,7 @@ PYTHON ?= python3
 DRAWN := lna mixer
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout model chain twotone crossings check test rules signoff pending figures plots datasheet clean
+.PHONY: all netlists layout model chain twotone rfpair crossings check test rules signoff pending figures plots datasheet clean
 
 all: netlists chain
 
@@ -41,6 +41,11 @@ TWOTONE_RUNS := build/signoff/twotone.sim.twotone/spec/twotone
 twotone: netlists layout
 	signoff sim signoff/records/twotone.toml twotone --at prf=-50,-44
 	PYTHONPATH=. $(PYTHON) benches/twotone_table.py $(TWOTONE_RUNS)
+
+# the RF device's own intercept against its gate bias at every corner, from
+# which vb_rf is chosen
+rfpair: netlists
+	signoff sim signoff/records/twotone.toml rfpair
 
 # each block's shortest bench at the crossings that CI does not run
 CROSSINGS := ss_hot ss_cold_rbcs ff_cold_rwcs ff_hot_rwcs

@@ -55,7 +55,7 @@ def twotone_records(top):
 
 
 # corners of the whole run, in the datasheet's order
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_rbcs", "ff_hot_rbcs")
+CORNERS = ("tt", "ss_cold", "ff_cold", "ss_hot_rbcs", "ff_hot_rbcs")
 
 
 def run_folders(arguments, root):

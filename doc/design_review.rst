@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan; a second review of the plan added the two cases
-S1 and S2, and a review of the first cut on transistors added F1 to F5. Each row gives the failing case, its severity, the fix (or the
+S1 and S2, a review of the first cut on transistors added F1 to F5, a review
+of the drawn front end F6 to F9 and a review of the plan for the repairs P1 to P5. Each row gives the failing case, its severity, the fix (or the
 reason for none) and the test or run that covers it. "Covered" means the named
 bench runs in ``signoff run signoff/anise.toml`` at the corners named; a row
 that is still open is on ``signoff/pending``.
@@ -37,8 +38,10 @@ that is still open is on ``signoff/pending``.
      - The LNA output carries the whole supply ripple; through 1 pF and 10 kohm it reaches the RF gates
        and load mismatch turns it differential.
      - medium
-     - 0.5 pF and 3 kohm (corner above 100 MHz); bias lines referred to vdd; PMOS gate line decoupled
-       to vdd.
+     - The coupling is now 1.5 pF and 3 kohm (F1), whose corner lies near 35 MHz, not above
+       100 MHz: at 10 MHz it passes 27% of the LNA output's ripple, about 5.4 mV of 20 mV, to
+       the RF gates even with an ideal vb_rf (P2), and the gates are budgeted at 6 mV. Bias lines
+       referred to vdd; PMOS gate line decoupled to vdd.
      - supply_rejection row (8 seeds at 4 corners); the psrr bench also prints the ripple on the RF
        gates. With the LNA and mixer extracted the gates carry 10 to 13 mV and the row holds with
        2.7 dB to spare (32.7 dB, ss_cold sample 2, whole run of signoff/anise.toml; 31.3 dB
@@ -56,7 +59,7 @@ that is still open is on ``signoff/pending``.
      - high
      - vb_lo hangs from vdd through rppd (55 mV at tt); vb_sf is a follower replica over rhigh, fed
        by a weak-inversion PMOS mirror.
-     - headroom bench, every corner: rf_vds_margin, switch_vds, follower_low, follower_high,
+     - psrr bench, every corner: rf_vds_margin, switch_vds, follower_low, follower_high,
        replica_feed rows
    * - R5
      - At ss_hot constant-gm currents rise 1.2 to 1.7 times, the RF replica's feed starves and the
@@ -65,8 +68,8 @@ that is still open is on ``signoff/pending``.
      - vb_rf no longer comes from a replica fed by the constant-gm current (see S2); the bleeders get
        the RF copy's current less a switch current set by the bias block; cascode gate 0.15 V
        below vdd.
-     - headroom bench at every corner (switch_share, replica_feed rows) and at the crossing corner
-       ss_hot_rbcs; the crossing ff at 1.08 V and 125 C is a recorded run (all its rows hold)
+     - psrr bench at every corner (switch_share, replica_feed rows), including the crossings
+       ss_hot_rbcs and ff_hot_rbcs; the other crossings run in make crossings (recorded runs)
    * - R6
      - An RF swing above the switch current turns the pair off; a cubic fitted across that cutoff
        reads clipping as third order.
@@ -108,9 +111,9 @@ that is still open is on ``signoff/pending``.
        decaying output offset could read as ripple and pass a true miss.
      - medium
      - The follower gates reach vb_sf through 10 kohm (50 ns with 5 pF) and psrr settles 300 ns
-       before its window; headroom reads its figures 260 ns after the LO starts.
+       before its window; the headroom figures are read over one ripple period in the same window.
      - psrr bench (its deck and the run length); the step of the mixer's output level at LO start
-       (about 0.12 V common mode, seen in the headroom run at ff_cold) is what this guards against
+       (about 0.12 V common mode, seen in a headroom run at ff_cold) is what this guards against
    * - S2
      - Slow transistors with low-value resistors at 1.08 V and 125 C raise a 1/R^2 bias current by
        1.56 times, the RF replica's feed collapses and the pair leaves its plateau.
@@ -170,8 +173,78 @@ that is still open is on ``signoff/pending``.
      - The switch gates swung to 1.626 V gate to bulk at ff_cold against the kit's 1.65 V.
      - low
      - Kept measured; vb_lo now sits lower.
-     - own row switch_gate_stress from the headroom bench, every corner: 1.586 V worst (ff_cold,
-       extracted)
+     - own row switch_gate_stress from the psrr bench, every corner
+
+   * - F6
+     - vb_rf follows the supply: 0.53 V/V at tt and 0.77 V/V at ss_cold, its PMOS feed near
+       triode, and 10.5 to 14.2 mV of the 20 mV ripple on vb_rf and on the RF gates.
+     - high
+     - Open. The cause is in two places: the unit current moves 0.34 to 0.47 /V with vdd (MN2's
+       drain follows pb), which a cascode on MN2 cuts to 0.03 to 0.06 /V, and the feed. A loop
+       that holds vb_rf regardless of vdd could not keep the iip3 row at ff_cold (it needs about
+       1.02 V there) and 0.1 V of driver room at the 1.08 V corners at once, and holding vb_rf
+       stiff (68 pF) took supply_rejection at ss_cold from 34.6 to 30.6 dB without mismatch,
+       because the vb_rf ripple was cancelling part of the drawn mixer's own conversion (F7).
+       The generator stays as it was; the loop lands with the mirrored mixer and the intercept
+       lever of F8. Attempts and figures are in the design failure notes.
+     - biascell bench, every corner: vb_rf_slope (missed, pending, 0.17 to 0.79 V/V); psrr bench:
+       vb_rf_ripple and rf_gate_ripple (missed, pending); the loop's regulation and phase margin
+       rows are not built (pending)
+   * - F7
+     - The drawn mixer is not a mirror image and converts supply ripple by itself (0.373 mV of
+       IF ripple at ss_cold without mismatch).
+     - high
+     - Open, for the next step (the mixer redrawn as mirror halves).
+     - supply_rejection (8 seeds at 4 corners); the own row without mismatch comes with the
+       redraw
+   * - F8
+     - The iip3 row's margin at ff_cold lay inside the solver's noise, and the chain has too much
+       gain ahead of the mixer there.
+     - high
+     - Measurement: TOLERANCE_STUDY. Design margin (2 dB at every corner) is open for the next
+       step.
+     - iip3 (locked) at every corner; the tolerance study and make twotone, recorded
+   * - F9
+     - The plateau rows passed a bias point that is not a plateau.
+     - medium
+     - The RF device's own intercept was swept against its gate bias with its 1.5 nH coil at
+       every corner (make rfpair). It rises with the gate bias at every corner, with no
+       interior best, so the best point is as high as the driver's room allows (vdd - 0.1 V).
+       Today's vb_rf is within 1 dB of that at tt and ff_hot_rbcs, above it at ss_cold and
+       ss_hot_rbcs (whose feed keeps less than 0.1 V, replica_feed pending), and 2.5 dB short of
+       it at ff_cold, where the 1.32 V supply would allow 1.22 V. The plateau limits are not
+       re-derived, because the generator that would move vb_rf there did not land (F6).
+     - make rfpair (recorded runs, and the datasheet's plateau plot); plateau rows
+   * - P1
+     - A loop driver still has vdd - vb_rf across it.
+     - high
+     - replica_feed measures vdd - vb_rf over the ripple period (psrr bench). The cap at the
+       slow corners conflicts with ff_cold's intercept (F6).
+     - replica_feed (missed at the 1.08 V corners, pending)
+   * - P2
+     - The 1.5 pF and 3 kohm coupling passes 28% of the LNA output's ripple at 10 MHz; a vb_rf
+       line without loop gain carries 12 mV.
+     - medium-high
+     - Rows on vb_rf (1 mV) and the RF gates (6 mV) are in the psrr bench. The line impedance is
+       not lowered yet (F6). The gain-step part is open for the modes.
+     - vb_rf_ripple, rf_gate_ripple (missed, pending)
+   * - P3
+     - ss_hot leaves CI and with it the two-tone record.
+     - high
+     - ss_hot stays in the recorded two-tone and model runs and in make crossings; the
+       intercept lever at the hot crossings is open for the next step.
+     - make twotone, make crossings and the tolerance study, each with ss_hot (recorded runs)
+   * - P4
+     - At five corners the rows cost about 310 CPU minutes.
+     - high
+     - The headroom bench is gone and its figures come from the psrr runs. A 20 ps step and the
+       KLU solver were studied at the binding corners and neither holds or pays (recorded runs).
+     - the wall time printed for each whole run; ci_time pending with its figure
+   * - P5
+     - An LO buffer whose swing follows a PTAT tail overstresses the switch gates at 1.32 V, 125 C.
+     - medium
+     - Open, for the LO buffer.
+     - switch_gate_stress; the stress crossing comes with the buffer
 
 Leaf cells redrawn as schematics
 --------------------------------

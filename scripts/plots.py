@@ -1,7 +1,8 @@
 """Datasheet plots from the last whole signoff run and the recorded two-tone runs.
 
 Usage: python3 scripts/plots.py [RUN_FOLDER [TWOTONE_FOLDER]], by default
-build/signoff/anise and the folder that `make twotone` leaves. The behavioural
+build/signoff/anise and the folder that `make twotone` leaves; the RF device's
+intercept sweep is read where `make rfpair` leaves it. The behavioural
 model is swept over input power with the parameters that the run's model bench
 fitted at each corner.
 """
@@ -25,6 +26,7 @@ from anise import MeasurementError, analysis, linearity, ngspice, rf, waves  # n
 from anise.report import CORNERS, run_folders, twotone_records  # noqa: E402
 
 RUN, RECORDS = run_folders(sys.argv[1:], ROOT)
+RFPAIR = ROOT / "build/signoff/twotone.sim.rfpair/spec/rfpair"
 SWEEP = list(range(-60, -19, 4))
 
 
@@ -35,20 +37,36 @@ def data(bench, corner, name):
     return path
 
 
+def rfpair(corner):
+    path = RFPAIR / corner / "rfpair_table.txt"
+    if not path.is_file():
+        sys.exit(f"plots: {path} is missing; run make rfpair first")
+    return path
+
+
 def plateau():
-    figure, axis = plt.subplots(figsize=(6, 4))
+    figure, (gm_axis, intercept_axis) = plt.subplots(1, 2, figsize=(9, 3.8))
     for corner in CORNERS:
         table = waves.read_table(data("plateau", corner, "plateau.txt"))
         gate = table["v-sweep"]
         gm, _ = analysis.derivatives(gate, table["id"])
         bias = float(np.mean(table["v(vb_rf)"]))
-        line, = axis.plot(gate, gm * 1e3, label=corner)
-        axis.plot([bias], [analysis.value_at(gate, gm, bias) * 1e3], "o", color=line.get_color())
-    axis.set_xlabel("Vgs (V)")
-    axis.set_ylabel("gm (mS)")
-    axis.set_title("RF device gm, dots at vb_rf (schematic, plateau bench)", fontsize=10)
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
+        line, = gm_axis.plot(gate, gm * 1e3, label=corner)
+        gm_axis.plot([bias], [analysis.value_at(gate, gm, bias) * 1e3], "o", color=line.get_color())
+
+        sweep = np.loadtxt(rfpair(corner))
+        intercept_axis.plot(sweep[:, 0], sweep[:, 2], color=line.get_color(), label=corner)
+        intercept_axis.plot([bias], [analysis.value_at(sweep[:, 0], sweep[:, 2], bias)], "o", color=line.get_color())
+    gm_axis.set_xlabel("Vgs (V)")
+    gm_axis.set_ylabel("gm (mS)")
+    gm_axis.set_title("RF device gm (plateau bench)", fontsize=10)
+    intercept_axis.set_xlabel("Vgs (V)")
+    intercept_axis.set_ylabel("IIP3 at the gate (dBV a tone)")
+    intercept_axis.set_title("RF device with its 1.5 nH coil (rfpair record)", fontsize=10)
+    for axis in (gm_axis, intercept_axis):
+        axis.grid(True, alpha=0.3)
+    gm_axis.legend(fontsize=8)
+    figure.suptitle("Schematic RF device against its gate bias, dots at the circuit's vb_rf", fontsize=10)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/plateau.png", dpi=80)
 

@@ -110,3 +110,21 @@ The same redraw moved the model's intercept at ss_cold from -14.86 to -14.69 dBm
 3. reltol 1e-5, vntol 1e-9: mixer -15.88 and -16.00 dBm, chain -15.48 and -15.58 dBm, 6.9 min a corner.
 
 The fit has not settled at 1e-5, and the ff_cold margin of the iip3 row (0.28 dB) is smaller than these moves, so the row's verdict rests on a tolerance study that is not done yet. The bench keeps reltol 1e-4, and the item is on the pending list (model_fit_tolerance).
+
+## The unit current follows the supply
+
+vb_rf follows vdd at 0.52 V/V at tt and 0.71 to 0.79 V/V at the 1.08 V corners (biascell bench). Part of that is the beta multiplier itself: its unit current moves 0.34 /V at tt and 0.47 /V at ss_cold, because the drain of MN2 sits at pb and follows vdd while MN1's drain does not, and in weak inversion a few mV of threshold shift is a large share of the n Vt ln 8 across R1. With MN2's drain held by an ideal source the sensitivity falls to 0.034 /V, and with both mirrors ideal to zero. A cascode on MN2 (640 um by 0.5 um, its gate a diode drop plus 18 um of rppd above vss), MP1 4 um long and R1 shortened to 12.5 um to keep 25 uA at tt gave 0.03 to 0.06 /V at the five corners. It moves the unit current by -1.5% at ss_cold and +4% at 125 C, so it lands with the vb_rf loop that needs it, not alone.
+
+## A supply-independent vb_rf cannot hold ff_cold's intercept and the 1.08 V corners' drain room
+
+The iip3 row binds at ff_cold, and there it needs vb_rf of about 1.02 V or more: with vb_rf forced (model bench, LNA and mixer extracted) it reads -20.23 dBm at 0.95 V, -17.84 dBm at 1.02 V and -13.94 dBm at 1.10 V. Whatever drives vb_rf from vdd needs about 0.1 V, so the 1.08 V corners allow 0.98 V at most. A level that does not follow vdd takes its corner spread from the devices that set it, and every reference we tried puts ss_cold 0.15 to 0.25 V above ff_cold. Scratch runs of the bias cell alone (`benches/biascell.sp` with the candidate netlist):
+
+1. The plan's loop: 18 unit currents into one RF finger (1.667 um, 0.13 um), a 5T amplifier holding its drain at a unit current through rppd and a diode (0.40 to 0.48 V). vb_rf 1.117 V at tt, 1.026 V at ss_cold, 1.032 V at ff_cold, slope 0.21, 0.18 and 0.11 V/V from the unit current above; at ss_hot_rbcs and ff_hot_rbcs the PTAT current needs more than vdd and the loop sits at the rail.
+2. The cascoded unit current and the resistor-ratio reference scaled to 0.65 of vb_rf (so that its feed keeps 0.4 V), buffered by a 5T amplifier through a 0.65 rhigh divider onto 68 pF. A grid of RA, R2 and the reference device's width found no setting with ff_cold at 1.02 V or more and the 1.08 V corners under 0.98 V: at RA 40 um and R2 7 um the reference asks 1.087 V at tt, 1.022 V at ff_cold, 0.965 V at ff_hot_rbcs, 1.21 V at ss_cold and 1.19 V at ss_hot_rbcs. The amplifier saturates at the last two (1.07 and 1.05 V), and the psrr bench at ss_cold then reads rf_vds_margin 0.062 V. Where it regulates, the slope is 0.10 to 0.14 V/V at tt and 0.06 V/V at ff_cold.
+3. The input pair cascoded (an ideal 0.86 V gate bias, to see the best case) and PMOS loads up to 4000 um: 0.031 V/V at ff_cold but 0.083 V/V at tt and 0.18 V/V at ff_hot_rbcs, where the loads keep only 0.11 to 0.12 V and the one-stage loop has a gain of 10 to 20. A PMOS clamp from vb_rf to vss, biased a diode drop and an IR drop under vdd, to cap the 1.08 V corners, clamped 0.1 to 0.25 V low from its drain-induced threshold shift, and its leakage reached the regulated corners.
+
+A level that holds ff_cold's intercept needs vb_rf near 1.08 V at tt, so a cap at the 1.08 V corners must act within tens of mV of the regulated tt point, which takes a second high-gain loop. The lever that ends the conflict is the intercept at ff_cold itself (a gain that tracks its limit, the next step for the mixer): with it ff_cold can sit near 0.95 V, and the loop can keep 0.1 V everywhere. The generator stays as it was, and the rows it misses are listed (vb_rf_slope, replica_feed, the loop's regulation and phase margin).
+
+## A stiff vb_rf costs supply rejection at ss_cold
+
+The old generator puts 10.5 mV (tt) and 13.7 mV (ss_cold) of the 20 mV supply ripple on vb_rf, and 10.6 and 13.0 mV on the RF gates. 68 pF on vb_rf (eight 75 um cap_cmim) takes them to 1.01 and 1.51 mV on vb_rf and 3.93 and 4.54 mV on the gates (psrr bench, no mismatch, LNA and mixer extracted), but the supply rejection at ss_cold falls from 34.59 to 30.59 dB and rf_vds_margin from 0.123 to 0.109 V. The common-mode ripple on the gates was cancelling part of what the drawn mixer's unequal p and n routes turn into IF ripple (design review R3 and F7). A stiff vb_rf, from a capacitor or from the loop, must therefore land with the mirrored mixer. The sampled rows were not run with the capacitor.

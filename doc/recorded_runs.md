@@ -105,6 +105,22 @@ Each from `signoff sim signoff/anise.toml BENCH --corner tt --samples 0`, on the
 
 At these rates the whole run needs about 200 CPU minutes, or 25 minutes on 8 cores if every core were busy throughout. The other corners run longer (a psrr run takes 207 s at ss_cold against 145 s at tt), and the model bench, the chain noise bench and the plateau fault added 15 to 19 minutes after the other runs in the last three measured whole runs, which took 39 to 43 minutes. Since neither bench changes, we expect about 40 minutes on 8 cores again. This is an estimate, because no whole run was made for this study.
 
+## The RF device's intercept against its gate bias (design review F9)
+
+`make rfpair` runs `signoff sim signoff/records/twotone.toml rfpair` at the five corners and at ss_hot. The deck (`benches/rfpair.sp`) holds one RF device of the mixer (20 um, 12 fingers of 1.67 um, 0.13 um) with its 1.5 nH source coil, its drain 0.75 V under vdd, and sweeps its gate from 0.70 to 1.30 V under two tones of 30 mV a tone at 2.45 and 2.46 GHz; `benches/rfpair.py` takes the intercept at the gate from the weaker of the 2.44 and 2.47 GHz products in the drain current, and leaves the table in `rfpair_table.txt` of each corner's folder. The whole record took 21 s on 8 cores.
+
+| corner | vb_rf today (V) | its IIP3 (dBV) | reach, vdd - 0.1 V | IIP3 at the reach (dBV) | today less the reach (dB) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 1.062 | 2.47 | 1.10 | 3.04 | -0.57 |
+| ss_cold | 1.026 | 0.36 | 0.98 | -0.35 | above the reach |
+| ff_cold | 1.022 | 2.18 | 1.22 | 4.70 | -2.52 |
+| ss_hot_rbcs | 0.995 | 1.86 | 0.98 | 1.60 | above the reach |
+| ff_hot_rbcs | 0.945 | 1.97 | 0.98 | 2.67 | -0.70 |
+
+`make rfpair` (schematic device and an ideal coil); vb_rf from the biascell bench at each corner. ss_hot reads as ss_hot_rbcs, because the deck holds no kit resistor or capacitor.
+
+The intercept rises with the gate bias at every corner, by about 1.5 dB per 0.1 V at the cold corners and 2 to 3 dB per 0.1 V hot, and has no interior best point over 0.70 to 1.30 V: the RF device's own third-order term keeps falling as it moves into strong inversion. The best bias is therefore as high as the driver of vb_rf allows. Today's vb_rf is within 1 dB of that at tt and ff_hot_rbcs, above it at ss_cold and ss_hot_rbcs, where its feed keeps less than 0.1 V (replica_feed, pending), and 2.5 dB short at ff_cold. The datasheet's plateau plot shows the sweep beside the gm plateau.
+
 ## Crossings outside CI, drawn cores
 
 `make crossings` runs each block's shortest bench with `signoff sim signoff/records/crossings.toml BENCH --corner C --samples 0`, the LNA and mixer extracted, the bias cell and IF buffer schematic. The crossings that CI already runs (ss_cold, ss_hot_rbcs, ff_hot_rbcs) are in the whole run. Corners: ss_cold_rbcs (slow transistors, bcs passives, 1.08 V, -40 C), ff_cold_rwcs (fast transistors, wcs passives, 1.32 V, -40 C), ff_hot_rwcs (fast transistors, wcs passives, 1.08 V, 125 C).
