@@ -27,7 +27,7 @@ The coils are lumped models with a Q of 10 at 2.45 GHz: 8.7 nH at each RF pin, 0
 
 ## Electrical characteristics
 
-Minimum, typical and maximum are taken over the six corners of the sign-off run: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C), ff_cold (1.32 V, -40 C), and the crossings ss_hot_rbcs and ff_hot_rbcs (slow or fast transistors with bcs passives, 1.08 V, 125 C). Typical is tt. Supply rejection includes 8 mismatch samples at each of its four corners. Powers are available from the 100 ohm source, and the conversion gain is the differential IF over the differential RF at the input pins.
+Minimum, typical and maximum are taken over the five corners of the sign-off run: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives), ff_cold (1.32 V, -40 C, bcs passives), and the crossings ss_hot_rbcs and ff_hot_rbcs (slow or fast transistors with bcs passives, 1.08 V, 125 C). ss_hot (slow transistors with wcs passives, 1.08 V, 125 C) runs outside CI with the other crossings (recorded runs). Typical is tt. Supply rejection includes 8 mismatch samples at each of its four corners. Powers are available from the 100 ohm source, and the conversion gain is the differential IF over the differential RF at the input pins.
 
 In the column "from", "extracted core" means the whole front end with the LNA and mixer drawn and extracted (capacitance only) and the bias cell and IF buffer as schematic netlists, "model" the Verilog-A model fitted at each corner to that same circuit, and "estimate" the chain noise estimate described below. The run named "sign-off" is `signoff run signoff/anise.toml` as `.ci/run` made it on a clean clone.
 
@@ -87,13 +87,13 @@ ngspice has no periodic noise analysis, so the double-sideband noise figure of t
 
 ## Curves
 
-![gm of the degenerated RF device against Vgs at every corner, vb_rf marked](plateau.png)
+![gm and own intercept of the degenerated RF device against Vgs at every corner, vb_rf marked](plateau.png)
 
-The plateau bench sweeps a copy of the RF device with its coil against the schematic bias cell; the dots mark vb_rf. At the slow corners 1.08 V keeps vb_rf further under the peak.
+The plateau bench sweeps a copy of the RF device with its coil against the schematic bias cell (left), and `make rfpair` drives the same device with two tones at every gate bias (right); the dots mark vb_rf. The device's own intercept rises with its gate bias at every corner, with no best point inside the range, so vb_rf would best sit as high as its driver allows (vdd less 0.1 V). At the 1.08 V corners vb_rf is already above that reach, and at ff_cold it is 2.5 dB short of it (recorded runs).
 
 ![S11 against 100 ohm from 2.25 to 2.65 GHz at every corner](s11.png)
 
-Both are drawn by scripts/plots.py from the run folders of the sign-off run (plateau bench on the schematic device copy, sparam bench with the LNA extracted).
+Both are drawn by scripts/plots.py from the run folders of the sign-off run (plateau bench on the schematic device copy, sparam bench with the LNA extracted) and from the rfpair record.
 
 ## Schematics
 

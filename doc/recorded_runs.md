@@ -123,30 +123,35 @@ The intercept rises with the gate bias at every corner, by about 1.5 dB per 0.1 
 
 ## Crossings outside CI, drawn cores
 
-`make crossings` runs each block's shortest bench with `signoff sim signoff/records/crossings.toml BENCH --corner C --samples 0`, the LNA and mixer extracted, the bias cell and IF buffer schematic. The crossings that CI already runs (ss_cold, ss_hot_rbcs, ff_hot_rbcs) are in the whole run. Corners: ss_cold_rbcs (slow transistors, bcs passives, 1.08 V, -40 C), ff_cold_rwcs (fast transistors, wcs passives, 1.32 V, -40 C), ff_hot_rwcs (fast transistors, wcs passives, 1.08 V, 125 C).
+`make crossings` runs each block's shortest bench with `signoff sim signoff/records/crossings.toml BENCH --corner C --samples 0`, the LNA and mixer extracted, the bias cell and IF buffer schematic. The corners that CI runs (tt, ss_cold, ff_cold, ss_hot_rbcs, ff_hot_rbcs) are in the whole run. Corners: ss_hot (slow transistors, wcs passives, 1.08 V, 125 C), ss_cold_rbcs (slow transistors, bcs passives, 1.08 V, -40 C), ff_cold_rwcs (fast transistors, wcs passives, 1.32 V, -40 C), ff_hot_rwcs (fast transistors, wcs passives, 1.08 V, 125 C). The run took 27 min, one bench at a time.
 
-| figure | row | ss_cold_rbcs | ff_cold_rwcs | ff_hot_rwcs |
-| --- | --- | --- | --- | --- |
-| s11_worst_db | at most -7 | -11.93 | -10.54 | -11.43 |
-| nf_lna_db | at most 5 | 2.24 | 1.92 | 2.77 |
-| conv_gain_db | at least 18 | 21.96 | 25.26 | 21.46 |
-| power_mw | (tt only) | 12.81 | 22.86 | 18.33 |
-| idd_ma (start-up) | at least 5 | 11.59 | 17.13 | 16.80 |
-| settle_us (start-up) | at most 10 | 4.28 | 2.92 | 3.86 |
-| gm_of_peak | at least 0.9 | 0.919 | 0.971 | 0.988 |
-| dgm_norm (/V) | -0.5 to 1.1 | 0.784 | 0.495 | 0.334 |
-| rf_vds_margin_min_v | at least 0.1 | 0.136 | 0.339 | 0.185 |
-| switch_vds_cross_min_v | at least 0.15 | 0.259 | 0.157 | **0.144** |
-| switch_gate_max_v | at most 1.65 | 1.371 | 1.593 | 1.322 |
-| bleeder_vsd_min_v | at least 0.25 | 0.454 | 0.431 | 0.346 |
-| switch_share | at most 0.25 | 0.126 | 0.080 | 0.072 |
-| lna_cascode_vds_min_v | at least 0.3 | 0.609 | 0.520 | 0.426 |
-| lna_input_vds_min_v | at least 0.25 | 0.354 | 0.615 | 0.393 |
-| follower_out_min_v | at least 0.3 | **0.293** | 0.421 | 0.428 |
-| follower_out_max_v | at most 0.45 | 0.293 | 0.421 | 0.428 |
-| replica_feed_min_v | at least 0.1 | **0.053** | 0.322 | 0.140 |
+| figure | row | ss_hot | ss_cold_rbcs | ff_cold_rwcs | ff_hot_rwcs |
+| --- | --- | --- | --- | --- | --- |
+| s11_worst_db | at most -7 | -12.43 | -11.93 | -10.54 | -11.43 |
+| nf_lna_db | at most 5 | 3.008 | 2.236 | 1.915 | 2.771 |
+| conv_gain_db | at least 18 | 22.10 | 21.96 | 25.26 | 21.46 |
+| power_mw | (tt only) | 14.06 | 12.81 | 22.86 | 18.33 |
+| idd_ma (start-up) | at least 5 | 12.83 | 11.59 | 17.13 | 16.80 |
+| settle_us (start-up) | at most 10 | 4.045 | 4.275 | 2.916 | 3.862 |
+| gm_of_peak | at least 0.9 | 0.9536 | 0.9191 | 0.9714 | 0.9884 |
+| dgm_norm (/V) | -0.5 to 1.1 | 0.6209 | 0.9819 | 0.5948 | 0.3341 |
+| rejection_db (no mismatch) | (30 with mismatch) | 39.45 | 41.59 | 36.05 | 36.08 |
+| vb_rf_ripple_mv | at most 1 | **13.64** | **14.50** | **9.366** | **11.43** |
+| rf_gate_ripple_mv | at most 6 | **12.76** | **13.98** | **10.56** | **10.93** |
+| rf_vds_margin_min_v | at least 0.1 | 0.1847 | 0.1282 | 0.3234 | 0.1756 |
+| switch_vds_cross_min_v | at least 0.15 | 0.2094 | 0.2514 | 0.1522 | **0.1356** |
+| switch_gate_max_v | at most 1.65 | 1.348 | 1.385 | 1.606 | 1.334 |
+| bleeder_vsd_min_v | at least 0.25 | 0.3842 | 0.442 | 0.4147 | 0.3355 |
+| switch_share | at most 0.25 | 0.09251 | 0.1279 | 0.07983 | 0.07207 |
+| lna_cascode_vds_min_v | at least 0.3 | 0.5348 | 0.6075 | 0.5189 | 0.4251 |
+| lna_input_vds_min_v | at least 0.25 | 0.3204 | 0.339 | 0.6001 | 0.3784 |
+| follower_out_min_v | at least 0.3 | 0.3687 | **0.2994** | 0.4347 | 0.4351 |
+| follower_out_max_v | at most 0.45 | 0.3687 | 0.2994 | 0.4347 | 0.4351 |
+| replica_feed_min_v | at least 0.1 | **0.0796** | **0.0469** | 0.3113 | 0.1315 |
 
-Three figures miss their rows, and each is on the pending list. At ff_hot_rwcs the switch Vds at the LO crossing is 0.144 V: the switch current follows the RF current, so the wcs loads drop more, while the fast switches have the lowest Vgs. At ss_cold_rbcs the IF outputs rest at 0.293 V: the follower replica's rhigh resistor sits at its low end while the PTAT unit current is at its lowest. replica_feed misses there as at ss_cold.
+`make crossings` on commit d282d6c's circuits (unchanged since), LNA and mixer extracted; figures copied from its log. The psrr figures are read over one ripple period, as in CI.
+
+Every miss is on the pending list. vb_rf and the RF gates carry 9 to 15 mV of the supply ripple, as at the CI corners (design review F6). At ff_hot_rwcs the switch Vds at the LO crossing is 0.136 V: the switch current follows the RF current, so the wcs loads drop more, while the fast switches have the lowest Vgs, and the supply's trough takes another 8 mV. At ss_cold_rbcs the IF outputs rest at 0.299 V: the follower replica's rhigh resistor sits at its low end while the PTAT unit current is at its lowest. replica_feed misses at ss_hot and ss_cold_rbcs as at ss_cold and ss_hot_rbcs. ss_hot meets every other row.
 
 ## Two-tone intercept of the transistor chain (design review F3 and R6)
 
