@@ -7,7 +7,7 @@ PYTHON ?= python3
 DRAWN := lna mixer
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout model chain twotone crossings check test rules signoff pending figures plots datasheet clean
+.PHONY: all netlists layout model chain twotone crossings tolerance check test rules signoff pending figures plots datasheet clean
 
 all: netlists chain
 
@@ -51,6 +51,18 @@ crossings: netlists layout
 	    signoff sim signoff/records/crossings.toml $$bench --corner $$corner --samples 0 | grep "^$$bench " || exit 1; \
 	  done; \
 	done
+
+# the model bench at its decks' own tolerances and tenfold tighter, at every
+# corner, two runs at a time
+TOLERANCE_CORNERS := ff_cold ss_hot ff_hot_rbcs ss_hot_rbcs tt ss_cold
+TOLERANCE_RUNS := build/tolerance
+comma := ,
+empty :=
+space := $(empty) $(empty)
+tolerance: netlists layout model
+	signoff sim -j 2 --out $(TOLERANCE_RUNS) signoff/records/tolerance.toml model_tight model_own \
+	  --corner $(subst $(space),$(comma),$(TOLERANCE_CORNERS)) --samples 0
+	PYTHONPATH=. $(PYTHON) benches/model/tolerance.py $(TOLERANCE_RUNS) $(TOLERANCE_CORNERS)
 
 check: netlists test rules signoff pending
 

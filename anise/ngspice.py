@@ -9,6 +9,10 @@ from anise.errors import MeasurementError
 
 KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
+TOLERANCES = ("reltol", "vntol", "abstol")
+_OPTION = re.compile(r"^\.options?\s.*$", re.I | re.M)
+_SETTING = re.compile(r"(\w+)\s*=\s*(\S+)")
+
 
 def write_spiceinit(folder, model):
     """.spiceinit in folder that loads the kit's OSDI models and the compiled model."""
@@ -36,3 +40,45 @@ def run(folder, deck, outputs):
         path = folder / name
         if not path.is_file() or path.stat().st_size == 0:
             raise MeasurementError(f"{deck} wrote no {name}")
+
+
+def tolerances(text):
+    """The method and tolerances that a deck's one .option line sets, by name.
+
+    A deck that leaves any of them to ngspice's defaults is refused.
+    """
+    lines = _OPTION.findall(text)
+    if len(lines) != 1:
+        raise MeasurementError(f"{len(lines)} .option lines, one is needed")
+    pairs = [(name.lower(), value) for name, value in _SETTING.findall(lines[0])]
+    settings = dict(pairs)
+    if len(settings) != len(pairs):
+        raise MeasurementError(".option sets a name twice")
+    missing = [name for name in ("method",) + TOLERANCES if name not in settings]
+    if missing:
+        raise MeasurementError(f".option sets no {', '.join(missing)}")
+    for name in TOLERANCES:
+        try:
+            value = float(settings[name])
+        except ValueError:
+            raise MeasurementError(f"{name}={settings[name]} is not a number") from None
+        if not 0 < value < 1:
+            raise MeasurementError(f"{name}={settings[name]} is out of range")
+        settings[name] = value
+    return settings
+
+
+def tighten(text, factor):
+    """The deck with its reltol, vntol and abstol divided by factor, and all else as it was."""
+    factor = float(factor)
+    if not factor >= 1 or factor == float("inf"):
+        raise MeasurementError(f"a tolerance can only be tightened, not by {factor!r}")
+    settings = tolerances(text)
+
+    def scaled(match):
+        name = match.group(1).lower()
+        if name not in TOLERANCES:
+            return match.group(0)
+        return f"{match.group(1)}={settings[name] / factor:.3g}"
+
+    return _OPTION.sub(lambda line: _SETTING.sub(scaled, line.group(0)), text)

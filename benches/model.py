@@ -2,6 +2,7 @@
 
 import math
 import os
+import resource
 import shutil
 import sys
 from pathlib import Path
@@ -32,9 +33,15 @@ MIXER_LEVELS = ("4m", "8m", "-8m")
 MODEL_LEVELS = ("-50", "-44")
 
 
-def prepare():
+def prepare(factor=1):
+    # decks as written, or with their tolerances divided by factor
     for deck in (ROOT / "benches" / "model").glob("*.sp"):
-        shutil.copy(deck, RUN / deck.name)
+        text = deck.read_text()
+        try:
+            ngspice.tolerances(text)
+        except MeasurementError as error:
+            raise MeasurementError(f"{deck.name}: {error}") from None
+        (RUN / deck.name).write_text(ngspice.tighten(text, factor) if factor != 1 else text)
     for name in ("spice/coil.spice", "spice/frontend.spice", "benches/ports.spice"):
         shutil.copy(ROOT / name, RUN / Path(name).name)
     for variable, name in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice")):
@@ -74,6 +81,11 @@ def two_tone_fit(files, drive, output, frequencies, start, window):
     return np.array(amplitudes), gain, a3, cosine
 
 
+def least_product(amplitudes, a3):
+    """Third-order product of y = a1 x + a3 x^3 at the fit's smallest tone amplitude."""
+    return 0.75 * abs(a3) * float(np.min(np.abs(amplitudes))) ** 3
+
+
 def difference(table, positive, negative):
     return table[positive] - table[negative]
 
@@ -81,7 +93,7 @@ def difference(table, positive, negative):
 def fit_lna():
     files = [f"lna_tones_{level}" for level in LNA_LEVELS]
     f1, f2 = LNA_TONES
-    _, gain, a3, cosine = two_tone_fit(
+    amplitudes, gain, a3, cosine = two_tone_fit(
         files,
         lambda table: difference(table, "v(rf_p)", "v(rf_n)"),
         lambda table: difference(table, "v(lna_p)", "v(lna_n)"),
@@ -97,7 +109,8 @@ def fit_lna():
     table, index = read_ac("lna_zout.txt", f1)
     impedance = -complex(table["zr"][index], table["zi"][index])
     resistance, _, pole = linearity.pole_from_impedance(f1, impedance)
-    return dict(gain=gain, a3=a3, cosine=cosine, ratio=ratio, resistance=resistance, pole=pole)
+    return dict(gain=gain, a3=a3, cosine=cosine, ratio=ratio, resistance=resistance, pole=pole,
+                product=least_product(amplitudes, a3))
 
 
 def fit_mixer():
@@ -136,7 +149,7 @@ def fit_mixer():
     scale = abs(impedance) / abs(complex(table["zr"][tone], table["zi"][tone]))
     return dict(gain=gain * scale, a3=a3 * scale, cosine=cosine, transconductance=transconductance, switch=min(switch),
                 resistance=resistance, impedance=abs(impedance), pole=pole, follower=follower,
-                top=float(np.max(abs(amplitudes))))
+                top=float(np.max(abs(amplitudes))), product=least_product(amplitudes, a3))
 
 
 def write_parameters(lna, mixer):
@@ -169,23 +182,24 @@ def chain_gain(name):
 
 
 def model_intercept():
-    """The least intercept of both products at both levels, and the IM3 slope between the levels."""
-    intercepts, slopes, previous = [], [], None
+    """The least intercept of both products at both levels, the IM3 slope between the levels and the least product."""
+    intercepts, slopes, products, previous = [], [], [], None
     for level in MODEL_LEVELS:
         tones = linearity.chain_tones(waves.read_table(RUN / f"model_tones_{level}"), MODEL_START, MODEL_WINDOW)
         p_in = tones["p_in_dbm"]
         fundamental = rf.db20((abs(tones["lower"]) + abs(tones["upper"])) / 2)
         product = rf.db20(math.sqrt(abs(tones["low"]) * abs(tones["high"])))
         intercepts += [rf.iip3_dbm(p_in, fundamental, rf.db20(abs(tones[side]))) for side in ("low", "high")]
+        products += [abs(tones[side]) for side in ("low", "high")]
         if previous is not None:
             slopes.append((product - previous[1]) / (p_in - previous[0]))
         previous = (p_in, product)
     # IM3 grows faster than 3 dB per dB once the peaks near the switch current
-    return rf.worst(intercepts, "min")[0], slopes[0]
+    return rf.worst(intercepts, "min")[0], slopes[0], min(products)
 
 
-def main():
-    prepare()
+def main(factor=1):
+    prepare(factor)
     ngspice.run(RUN, "lna.sp", ["lna_zout.txt"] + [f"lna_tones_{level}" for level in LNA_LEVELS])
     ngspice.run(RUN, "mixer.sp", ["mixer_ac.txt"] + [f"mixer_tones_{level}" for level in MIXER_LEVELS])
     lna = fit_lna()
@@ -220,20 +234,39 @@ def main():
     emit("commutation_share", eta)
     emit("follower_gain_db", rf.db20(mixer["follower"]))
     emit("input_resistance_ohm", rin)
+    emit("lna_im3_uv", lna["product"] * 1e6)
+    emit("mixer_im3_uv", mixer["product"] * 1e6)
 
-    iip3, slope = model_intercept()
+    iip3, slope, product = model_intercept()
     model = chain_gain("model_gain.txt")
     transistors = chain_gain("chain_gain.txt")
     emit("im3_slope", slope)
+    emit("model_im3_uv", product * 1e6)
     emit("iip3_dbm", iip3)
     emit("model_gain_db", model)
     emit("chain_gain_db", transistors)
     emit("gain_error_db", abs(model - transistors))
 
+    # ngspice runs as a child, so its time is the children's
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    emit("cpu_time_s", usage.ru_utime + usage.ru_stime)
+
+
+def arguments(words):
+    """The tightening factor of `--tighten N`; none runs the decks as they are."""
+    if not words:
+        return 1
+    if len(words) != 2 or words[0] != "--tighten":
+        raise MeasurementError("usage: model.py [--tighten N]")
+    try:
+        return float(words[1])
+    except ValueError:
+        raise MeasurementError(f"--tighten {words[1]} is not a number") from None
+
 
 if __name__ == "__main__":
     try:
-        main()
+        main(arguments(sys.argv[1:]))
     except (MeasurementError, OSError, KeyError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -17,7 +17,7 @@ XDUT vdd 0 rf_p rf_n lo_p lo_n if_p if_n frontend
 XLO lo_p lo_n lo_drive
 XIF if_p if_n if_load
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-5 vntol=1e-9 abstol=1e-13
 .control
 set wr_singlescale
 set wr_vecnames

@@ -16,7 +16,11 @@ NBUF mix_p mix_n if_p if_n follower_model gain={follower_gain}
 XLO lo_p lo_n lo_drive
 XIF if_p if_n if_load
 
+.option method=gear reltol=1e-8 vntol=1e-11 abstol=1e-15
 .control
+* wrdata prints 9 digits unless told, too few for the femtosecond steps of
+* this deck tightened tenfold: a time value repeats
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 save v(rf_p) v(rf_n) v(if_p) v(if_n)

@@ -74,7 +74,7 @@ Tools the project needs: ngspice 45, OpenVAF for the Verilog-A model, xschem wit
 - `make` netlists the four leaf cells from their xschem schematics (`xschem/*.sch`, the cells' only source) with `xschem/netlist.sh`, which refuses a netlist with an unnamed net or a port order unlike the symbol's, and runs the chain at the typical corner, printing its figures.
 - `make model` compiles the Verilog-A model (`model/frontend.va`) with OpenVAF into `build/model/`. The model bench (`benches/model.py`, a command bench in `signoff/anise.toml`) fits it to the blocks at each corner and runs it against the transistors.
 - `make layout` draws the LNA and mixer cores with Magic (`layout/lna.tcl`, `layout/mixer.tcl`) into `build/layout/`; `doc/layout.md` describes them.
-- `make twotone` runs the chain's two-tone test (tones at 2.460 and 2.461 GHz, -50 and -44 dBm a tone) at every corner with the cores extracted and prints its table; `make crossings` runs each block's shortest bench at the crossings that CI does not run. Both are too long for CI, and their results are in `doc/recorded_runs.md`.
+- `make twotone` runs the chain's two-tone test (tones at 2.460 and 2.461 GHz, -50 and -44 dBm a tone) at every corner with the cores extracted and prints its table; `make crossings` runs each block's shortest bench at the crossings that CI does not run. `make tolerance` runs the model bench at every corner at its decks' own solver tolerances and tenfold tighter, and fails if the intercept moves by more than 0.1 dB. All three are too long for CI, and their results are in `doc/recorded_runs.md`.
 - `make check` runs the tests (`python3 -m pytest tests`), the rule script below, and `signoff run` on every configuration in `signoff/` (the whole front end, and the LNA and mixer cores alone), printing each run's wall time, then prints `signoff/pending`.
 - `make rules` measures LU.b and the wide-metal spacing rules (M1.e and M1.f, Mn.e and Mn.f on Metal2 to Metal5, TM2.bR) on the drawn LNA and mixer (build/layout/lna.gds and build/layout/mixer.gds) with our own script, `layout/rules.py`, which prints every violation with its place in um and exits non-zero on a violation or on a file it cannot read. This is the specification's own measurement of two rules, separate from the kit's DRC that signoff runs.
 - `make figures` redraws the datasheet's pictures: the schematics (`xschem/render.py`), the drawn cores (`layout/render.py`) and, through `make plots`, the curves (`scripts/plots.py`, from the last whole run and the two-tone record). `make datasheet` (`scripts/datasheet.py`) rewrites the generated tables of `doc/datasheet.md` and the table above from the same runs.
