@@ -62,7 +62,7 @@ space := $(empty) $(empty)
 tolerance: netlists layout model
 	signoff sim -j 2 --out $(TOLERANCE_RUNS) signoff/records/tolerance.toml model_tight model_own \
 	  --corner $(subst $(space),$(comma),$(TOLERANCE_CORNERS)) --samples 0
-	PYTHONPATH=. $(PYTHON) benches/model/tolerance.py $(TOLERANCE_RUNS) $(TOLERANCE_CORNERS)
+	PYTHONPATH=. $(PYTHON) benches/model/tolerance.py $(TOLERANCE_RUNS)/spec $(TOLERANCE_CORNERS)
 
 check: netlists test rules signoff pending
 

@@ -42,14 +42,14 @@ def test_one_corner_past_the_limit_fails(capsys):
 
 def test_missing_run_is_refused(tmp_path):
     shutil.copytree(CASES, tmp_path, dirs_exist_ok=True)
-    shutil.rmtree(tmp_path / "spec" / "model_tight" / "tt")
+    shutil.rmtree(tmp_path / "model_tight" / "tt")
     with pytest.raises(MeasurementError):
         tolerance.main(tmp_path, ["tt"])
 
 
 def test_run_without_a_figure_is_refused(tmp_path):
     shutil.copytree(CASES, tmp_path, dirs_exist_ok=True)
-    log = tmp_path / "spec" / "model_tight" / "tt" / "command.log"
+    log = tmp_path / "model_tight" / "tt" / "command.log"
     log.write_text(log.read_text().replace("cpu_time_s", "wall_time_s"))
     with pytest.raises(MeasurementError):
         tolerance.main(tmp_path, ["tt"])

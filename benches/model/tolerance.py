@@ -16,7 +16,7 @@ RUNS = ("own", "tight")
 
 def corner_runs(top, corner):
     """Figures of the run at the decks' own tolerances and of the tightened one at one corner."""
-    return [read_figures(Path(top) / "spec" / f"model_{run}" / corner / "command.log", FIGURES) for run in RUNS]
+    return [read_figures(Path(top) / f"model_{run}" / corner / "command.log", FIGURES) for run in RUNS]
 
 
 def least_product(figures):
@@ -44,7 +44,7 @@ def main(top, corners):
 
 if __name__ == "__main__":
     if len(sys.argv) < 3:
-        sys.exit("usage: tolerance.py RUN_FOLDER CORNER...")
+        sys.exit("usage: tolerance.py SPEC_FOLDER CORNER...")
     try:
         converged = main(sys.argv[1], sys.argv[2:])
     except (MeasurementError, OSError) as error:
