@@ -32,7 +32,7 @@ XIF if_p if_n if_load
 IZOUT lna_p lna_n dc 0 ac 1
 
 * 15 ns to settle, then a 50 ns window that holds whole periods of every tone
-.option method=gear reltol=1e-5 vntol=1e-9 abstol=1e-13
+.option method=gear reltol=1e-6 vntol=1e-10 abstol=1e-14
 .control
 set wr_singlescale
 set wr_vecnames

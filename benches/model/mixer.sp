@@ -39,7 +39,7 @@ IZOUT mix_p mix_n dc 0 ac 1
 * the 10 MHz beat, and the 100 ns window holds whole periods of all. Little of
 * the IF coupling's start-up reaches those bins after 50 ns, and the levels
 * come in both signs so that the fit can part the LO's own start-up from them.
-.option method=gear reltol=1e-5 vntol=1e-9 abstol=1e-13
+.option method=gear reltol=1e-6 vntol=1e-10 abstol=1e-14
 .control
 set wr_singlescale
 set wr_vecnames

@@ -111,4 +111,4 @@ The same redraw moved the model's intercept at ss_cold from -14.86 to -14.69 dBm
 
 The tolerance study that followed (recorded runs, solver tolerance of the model bench) found that the mixer's fit settles at reltol 1e-5 and that the rest of the move came from the model's own two-tone deck, which ran at ngspice's default tolerances. At ss_cold, with every deck at reltol 1e-5 (vntol 1 nV, abstol 0.1 pA) and then tenfold tighter, the mixer's fit moved by 0.003 dB but the model's intercept by 0.61 dB (-15.84 to -15.23 dBm). The two-tone deck alone, run again with one set of fitted parameters, read -15.23, -15.54, -15.61 and -15.63 dBm at reltol 1e-6, 1e-7, 1e-8 and 1e-9. With it at 1e-8 the parameters fitted at 1e-5 and 1e-6 read -15.60 and -15.61 dBm. The LNA's fit still moves (its own intercept -5.11 to -5.59 dBm), but its product is about 10 dB weaker than the mixer's and shifts the chain by less than 0.01 dB there.
 
-The transistor decks now run at reltol 1e-5 and the model's two decks, which take seconds, at reltol 1e-8. Every deck sets its method and all three tolerances on one `.option` line, and the bench refuses one that leaves any to ngspice's defaults. The model's two-tone at 1e-9 also showed that wrdata prints only 9 digits, so that two time values at the end of a 1 us run printed alike and the bench stopped, and the model decks now set numdgt to 15.
+The model's two decks, which take seconds, now run at reltol 1e-8. At ff_cold and ss_hot the fits at reltol 1e-5 were not settled either: the mixer's intercept moved 0.23 dB at ff_cold, and the LNA's fit at ss_hot gave two products 4.8 dB apart. Their products (1.1 to 2.3 uV) lie under reltol times the nodes' bias, so the LNA and mixer decks now run at reltol 1e-6, and the study at that tolerance is still to be run. Every deck sets its method and all three tolerances on one `.option` line, and the bench refuses one that leaves any to ngspice's defaults. The model's two-tone at 1e-9 also showed that wrdata prints only 9 digits, so that two time values at the end of a 1 us run printed alike and the bench stopped, and the model decks now set numdgt to 15.

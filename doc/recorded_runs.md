@@ -1,6 +1,6 @@
 # Recorded runs
 
-Runs that the design review asks for once, outside CI. Each names how it was made and whether the LNA and mixer were extracted or schematic. Every figure here is from transistors; none is from the model.
+Runs that the design review asks for once, outside CI. Each names how it was made and whether the LNA and mixer were extracted or schematic. Every figure here is from transistors except those of the model bench's tolerance study, which come from the model.
 
 ## Crossing: ff transistors at 1.08 V and 125 C (design review R5), first cut
 
@@ -58,6 +58,32 @@ Both lie within the 0.05 dB that the review allows, so the CI run keeps 250 ns.
 | replica_feed_min_v | at least 0.1 | **0.053** | 0.322 | 0.140 |
 
 Three figures miss their rows, and each is on the pending list. At ff_hot_rwcs the switch Vds at the LO crossing is 0.144 V: the switch current follows the RF current, so the wcs loads drop more, while the fast switches have the lowest Vgs. At ss_cold_rbcs the IF outputs rest at 0.293 V: the follower replica's rhigh resistor sits at its low end while the PTAT unit current is at its lowest. replica_feed misses there as at ss_cold.
+
+## Solver tolerance of the model bench (design review F8)
+
+Every deck of the model bench sets its method and its three tolerances on one `.option` line, and the bench refuses a deck that leaves any of them to ngspice's defaults. `make tolerance` runs `signoff sim -j 2 --out build/tolerance signoff/records/tolerance.toml model_tight model_own` at the six corners, two runs at a time. model_own is the model bench as CI runs it, and model_tight the same bench with reltol, vntol and abstol of every deck divided by ten (`benches/model.py --tighten 10`). `benches/model/tolerance.py` then prints the table and fails if iip3 moves by more than 0.1 dB at any corner. The block columns give the change of each block's intercept at the pins, and CPU is the ngspice time of one run of the bench.
+
+The run below had the LNA, mixer and chain decks at reltol 1e-5, vntol 1 nV and abstol 0.1 pA, and the model's two decks at reltol 1e-8, vntol 10 pV and abstol 1 fA:
+
+| corner | iip3 (dBm) | tenfold tighter (dBm) | change (dB) | LNA fit change (dB) | mixer fit change (dB) | least IM3 in a fit (uV) | CPU (min) | CPU tighter (min) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ff_cold | -17.71 | -17.89 | -0.180 | +0.329 | -0.229 | 1.5 | 10.8 | 19.1 |
+
+Made with `make tolerance TOLERANCE_CORNERS="ff_cold ss_hot"`. The figures come from the model fitted to the extracted LNA and mixer, with the bias cell and IF buffer schematic. At ss_hot the tighter run read -17.42 dBm (19.0 CPU min), but the run at the decks' own tolerance stopped in the LNA's fit, whose two third-order products differed by 4.83 dB, and its mixer fit gave a third-order term 2 dB smaller than the tighter run's. tt, ss_cold, ss_hot_rbcs and ff_hot_rbcs were not run by the target.
+
+The study therefore fails at reltol 1e-5: at ff_cold the mixer's fit moves by 0.23 dB and carries the intercept 0.18 dB down, and at ss_hot the LNA's fit breaks. The fits' smallest products, 1.1 to 2.3 uV, lie far above vntol but below reltol times the nodes' bias of about 1 V. The LNA and mixer decks now run at reltol 1e-6, vntol 0.1 nV and abstol 0.01 pA, where every fit above held. The chain deck gives only the transistors' gain for model_agreement and stays at 1e-5. From the tighter runs above, this costs an estimated 16 CPU min a corner against about 11 at 1e-5 and 8 at the former 1e-4. The study at these tolerances (1e-6 against 1e-7) has not been run yet.
+
+At ss_cold the same bench ran by hand before the model's decks were tightened, every deck at reltol 1e-5 and then 1e-6. There the mixer's fit moved by 0.003 dB while the model's intercept moved 0.61 dB, from -15.84 to -15.23 dBm. Running the model's two-tone deck again on those runs' parameters (vntol and abstol scaled with reltol) showed that the move was the two-tone deck's own:
+
+| two-tone reltol | parameters fitted at 1e-5 (dBm) | parameters fitted at 1e-6 (dBm) | time of the deck (s) |
+| --- | --- | --- | --- |
+| 1e-5 | -15.84 | -16.91 | 6 |
+| 1e-6 | -15.20 | -15.23 | 11 |
+| 1e-7 | not run | -15.54 | 21 |
+| 1e-8 | -15.60 | -15.61 | 46 |
+| 1e-9 | not run | -15.63 | 98 |
+
+With the two-tone at 1e-8 and 1e-9, the ss_cold pair reads -15.60 and -15.63 dBm. The model's decks take seconds, so they run at reltol 1e-8. The model's products at the IF output (6 to 13 uV at -50 dBm a tone) lie far above their vntol.
 
 ## Two-tone intercept of the transistor chain (design review F3 and R6)
 
