@@ -58,14 +58,15 @@ crossings: netlists layout
 	done
 
 # the model bench at its decks' own tolerances and tenfold tighter, at every
-# corner, two runs at a time
+# corner, two runs at a time unless TOLERANCE_JOBS says otherwise
 TOLERANCE_CORNERS := ff_cold ss_hot ff_hot_rbcs ss_hot_rbcs tt ss_cold
+TOLERANCE_JOBS ?= 2
 TOLERANCE_RUNS := build/tolerance
 comma := ,
 empty :=
 space := $(empty) $(empty)
 tolerance: netlists layout model
-	signoff sim -j 2 --out $(TOLERANCE_RUNS) signoff/records/tolerance.toml model_tight model_own \
+	signoff sim -j $(TOLERANCE_JOBS) --out $(TOLERANCE_RUNS) signoff/records/tolerance.toml model_tight model_own \
 	  --corner $(subst $(space),$(comma),$(TOLERANCE_CORNERS)) --samples 0
 	PYTHONPATH=. $(PYTHON) benches/model/tolerance.py $(TOLERANCE_RUNS)/spec $(TOLERANCE_CORNERS)
 
