@@ -189,7 +189,7 @@ With the two-tone at 1e-8 and 1e-9, the ss_cold pair reads -15.60 and -15.63 dBm
 | tt | -44.0 | 23.20 | -14.49 | -14.43 | 2.95 | 1.00 |
 | ss_hot | -50.0 | 22.15 | -16.79 | -16.86 | 3.01 | 0.99 |
 | ss_hot | -44.0 | 22.12 | -16.87 | -16.88 | 3.01 | 0.99 |
-| ss_cold | -50.0 | 22.79 | -14.47 | -14.22 | 3.01 | 1.00 |
+| ss_cold | -50.0 | 22.79 | -14.47 | -14.24 | 3.01 | 1.00 |
 | ss_cold | -44.0 | 22.77 | -14.46 | -14.32 | 3.01 | 1.00 |
 | ff_cold | -50.0 | 24.34 | -17.09 | -17.19 | 3.01 | 0.99 |
 | ff_cold | -44.0 | 24.30 | -17.14 | -17.23 | 3.01 | 0.99 |
@@ -197,6 +197,8 @@ With the two-tone at 1e-8 and 1e-9, the ss_cold pair reads -15.60 and -15.63 dBm
 | ss_hot_rbcs | -44.0 | 20.35 | -15.19 | -15.17 | 3.07 | 1.00 |
 | ff_hot_rbcs | -50.0 | 20.30 | -16.76 | -16.87 | 3.02 | 0.99 |
 | ff_hot_rbcs | -44.0 | 20.27 | -16.83 | -16.93 | 3.02 | 0.99 |
+
+The table is from a rerun of `make twotone` on the circuits of commit d282d6c (unchanged since), which repeated the earlier record to 0.02 dB; ss_hot stays in it although it left CI.
 
 The two products agree within 0.25 dB and the products grow at 2.95 to 3.07 dB per dB, so the intercepts are third-order and free of the coupling's start-up transient. Every corner holds the specification's -18 dBm; the margin is 0.8 dB at ff_cold and 1.1 dB at ss_hot and ff_hot_rbcs, short of the 2 dB the design review aims for, and 2.8 to 3.6 dB elsewhere.
 
