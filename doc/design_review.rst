@@ -201,8 +201,11 @@ that is still open is on ``signoff/pending``.
      - The iip3 row's margin at ff_cold lay inside the solver's noise, and the chain has too much
        gain ahead of the mixer there.
      - high
-     - Measurement: TOLERANCE_STUDY. Design margin (2 dB at every corner) is open for the next
-       step.
+     - Measurement: every model deck sets its method and tolerances and the bench refuses one
+       that does not; the LNA and mixer fits run at reltol 1e-6 and the model's decks at 1e-8.
+       A tenfold tighter tolerance moves iip3 by 0.055 dB at ff_cold, where the row binds
+       (-17.88 dBm), and by 0.2 to 0.34 dB at the hot corners (pending, model_fit_tolerance).
+       Design margin (2 dB at every corner) is open for the next step.
      - iip3 (locked) at every corner; the tolerance study and make twotone, recorded
    * - F9
      - The plateau rows passed a bias point that is not a plateau.

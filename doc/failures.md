@@ -113,6 +113,8 @@ The tolerance study that followed (recorded runs, solver tolerance of the model 
 
 The model's two decks, which take seconds, now run at reltol 1e-8. At ff_cold and ss_hot the fits at reltol 1e-5 were not settled either: the mixer's intercept moved 0.23 dB at ff_cold, and the LNA's fit at ss_hot gave two products 4.8 dB apart. Their products (1.1 to 2.3 uV) lie under reltol times the nodes' bias, so the LNA and mixer decks now run at reltol 1e-6, and the study at that tolerance is still to be run. Every deck sets its method and all three tolerances on one `.option` line, and the bench refuses one that leaves any to ngspice's defaults. The model's two-tone at 1e-9 also showed that wrdata prints only 9 digits, so that two time values at the end of a 1 us run printed alike and the bench stopped, and the model decks now set numdgt to 15.
 
+At reltol 1e-6 the study holds at ff_cold, tt and ss_cold (0.001 to 0.055 dB) and still fails at ss_hot, ss_hot_rbcs and ff_hot_rbcs (0.195 to 0.335 dB), whose fits hold the smallest third-order products (0.4 to 1.1 uV). A still tighter solver costs about 26 CPU min a corner, so the next attempt is a larger fit level at the hot corners; the item stays pending.
+
 ## The unit current follows the supply
 
 vb_rf follows vdd at 0.52 V/V at tt and 0.71 to 0.79 V/V at the 1.08 V corners (biascell bench). Part of that is the beta multiplier itself: its unit current moves 0.34 /V at tt and 0.47 /V at ss_cold, because the drain of MN2 sits at pb and follows vdd while MN1's drain does not, and in weak inversion a few mV of threshold shift is a large share of the n Vt ln 8 across R1. With MN2's drain held by an ideal source the sensitivity falls to 0.034 /V, and with both mirrors ideal to zero. A cascode on MN2 (640 um by 0.5 um, its gate a diode drop plus 18 um of rppd above vss), MP1 4 um long and R1 shortened to 12.5 um to keep 25 uA at tt gave 0.03 to 0.06 /V at the five corners. It moves the unit current by -1.5% at ss_cold and +4% at 125 C, so it lands with the vb_rf loop that needs it, not alone.

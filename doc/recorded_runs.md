@@ -155,7 +155,7 @@ Every miss is on the pending list. vb_rf and the RF gates carry 9 to 15 mV of th
 
 ## Solver tolerance of the model bench (design review F8)
 
-Every deck of the model bench sets its method and its three tolerances on one `.option` line, and the bench refuses a deck that leaves any of them to ngspice's defaults. `make tolerance` runs `signoff sim -j 2 --out build/tolerance signoff/records/tolerance.toml model_tight model_own` at the six corners, two runs at a time. model_own is the model bench as CI runs it, and model_tight the same bench with reltol, vntol and abstol of every deck divided by ten (`benches/model.py --tighten 10`). `benches/model/tolerance.py` then prints the table and fails if iip3 moves by more than 0.1 dB at any corner. The block columns give the change of each block's intercept at the pins, and CPU is the ngspice time of one run of the bench.
+Every deck of the model bench sets its method and its three tolerances on one `.option` line, and the bench refuses a deck that leaves any of them to ngspice's defaults. `make tolerance` runs `signoff sim -j $(TOLERANCE_JOBS) --out build/tolerance signoff/records/tolerance.toml model_tight model_own` at the six corners, two runs at a time unless TOLERANCE_JOBS is set. model_own is the model bench as CI runs it, and model_tight the same bench with reltol, vntol and abstol of every deck divided by ten (`benches/model.py --tighten 10`). `benches/model/tolerance.py` then prints the table and fails if iip3 moves by more than 0.1 dB at any corner. The block columns give the change of each block's intercept at the pins, and CPU is the ngspice time of one run of the bench.
 
 The run below had the LNA, mixer and chain decks at reltol 1e-5, vntol 1 nV and abstol 0.1 pA, and the model's two decks at reltol 1e-8, vntol 10 pV and abstol 1 fA:
 
@@ -165,7 +165,20 @@ The run below had the LNA, mixer and chain decks at reltol 1e-5, vntol 1 nV and 
 
 Made with `make tolerance TOLERANCE_CORNERS="ff_cold ss_hot"`. The figures come from the model fitted to the extracted LNA and mixer, with the bias cell and IF buffer schematic. At ss_hot the tighter run read -17.42 dBm (19.0 CPU min), but the run at the decks' own tolerance stopped in the LNA's fit, whose two third-order products differed by 4.83 dB, and its mixer fit gave a third-order term 2 dB smaller than the tighter run's. tt, ss_cold, ss_hot_rbcs and ff_hot_rbcs were not run by the target.
 
-The study therefore fails at reltol 1e-5: at ff_cold the mixer's fit moves by 0.23 dB and carries the intercept 0.18 dB down, and at ss_hot the LNA's fit breaks. The fits' smallest products, 1.1 to 2.3 uV, lie far above vntol but below reltol times the nodes' bias of about 1 V. The LNA and mixer decks now run at reltol 1e-6, vntol 0.1 nV and abstol 0.01 pA, where every fit above held. The chain deck gives only the transistors' gain for model_agreement and stays at 1e-5. From the tighter runs above, this costs an estimated 16 CPU min a corner against about 11 at 1e-5 and 8 at the former 1e-4. The study at these tolerances (1e-6 against 1e-7) has not been run yet.
+The study therefore fails at reltol 1e-5: at ff_cold the mixer's fit moves by 0.23 dB and carries the intercept 0.18 dB down, and at ss_hot the LNA's fit breaks. The fits' smallest products, 1.1 to 2.3 uV, lie far above vntol but below reltol times the nodes' bias of about 1 V. The LNA and mixer decks now run at reltol 1e-6, vntol 0.1 nV and abstol 0.01 pA, where every fit above held. The chain deck gives only the transistors' gain for model_agreement and stays at 1e-5. From the tighter runs above, this costs an estimated 16 CPU min a corner against about 11 at 1e-5 and 8 at the former 1e-4. The study at these tolerances, `make tolerance TOLERANCE_JOBS=7` at the six corners (1e-6 against 1e-7 for the LNA and mixer, 1e-5 against 1e-6 for the chain deck, 1e-8 against 1e-9 for the model's decks), took 54 min on 8 cores:
+
+| corner | iip3 (dBm) | tenfold tighter (dBm) | change (dB) | LNA fit change (dB) | mixer fit change (dB) | least IM3 in a fit (uV) | CPU (min) | CPU tighter (min) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ff_cold | -17.88 | -17.93 | -0.055 | -0.560 | -0.021 | 1.6 | 14.4 | 26.5 |
+| ss_hot | -17.40 | -17.21 | +0.195 | +0.691 | +0.193 | 1.1 | 16.8 | 25.9 |
+| ff_hot_rbcs | -17.50 | -17.16 | +0.335 | +1.671 | +0.352 | 0.4 | 14.5 | 23.4 |
+| ss_hot_rbcs | -15.50 | -15.29 | +0.207 | +0.055 | +0.242 | 0.7 | 15.5 | 26.4 |
+| tt | -15.25 | -15.20 | +0.047 | -0.492 | +0.102 | 0.7 | 16.2 | 26.9 |
+| ss_cold | -15.61 | -15.61 | +0.001 | +0.426 | -0.023 | 1.4 | 17.3 | 30.1 |
+
+`make tolerance TOLERANCE_JOBS=7` on commit 2cbc56d's circuits and decks; model fitted to the extracted LNA and mixer, bias cell and IF buffer schematic.
+
+The study holds at ff_cold, where the iip3 row binds (-17.88 dBm, 0.12 dB inside the limit), and at tt and ss_cold, and fails at the three hot corners by 0.2 to 0.34 dB, through the mixer's fit and at ff_hot_rbcs the LNA's. Those are the corners whose fits hold the smallest third-order products (0.4 to 1.1 uV), so the next step is a larger fit level there rather than a tighter solver; every run still holds the -18 dBm row. The model_fit_tolerance item stays on the pending list.
 
 At ss_cold the same bench ran by hand before the model's decks were tightened, every deck at reltol 1e-5 and then 1e-6. There the mixer's fit moved by 0.003 dB while the model's intercept moved 0.61 dB, from -15.84 to -15.23 dBm. Running the model's two-tone deck again on those runs' parameters (vntol and abstol scaled with reltol) showed that the move was the two-tone deck's own:
 
