@@ -94,8 +94,9 @@ that is still open is on ``signoff/pending``.
      - the wall time of each whole signoff run is printed in the CI log. Before the model, two
        clean-clone runs of signoff/anise.toml took 1404 and 1475 s. With the model bench (block
        fits of the extracted cores, about 5 min a corner), the chain noise bench and the plateau
-       fault (541 and 484 s), two clean-clone runs took 2588 and 2354 s, over the 30 minutes aimed
-       at; this is on the pending list. The 250 ns chain run is within 0.016 dB of a 1 us run at tt and
+       fault (541 and 484 s), two clean-clone runs took 2588 and 2354 s, and at five corners with
+       the model's fits at reltol 1e-6 the run took 3737 s (P4), over the 30 minutes aimed at; this
+       is on the pending list. The 250 ns chain run is within 0.016 dB of a 1 us run at tt and
        ss_hot (recorded run)
    * - R8
      - The IIP3 table gave the mixer's share as -11 dBm instead of -13.5 dBm.
@@ -211,8 +212,8 @@ that is still open is on ``signoff/pending``.
      - The plateau rows passed a bias point that is not a plateau.
      - medium
      - The RF device's own intercept was swept against its gate bias with its 1.5 nH coil at
-       every corner (make rfpair). It rises with the gate bias at every corner, with no
-       interior best, so the best point is as high as the driver's room allows (vdd - 0.1 V).
+       every corner (make rfpair). Above about 0.85 V it rises with the gate bias at every
+       corner, with no interior maximum, so the best point is as high as the driver's room allows (vdd - 0.1 V).
        Today's vb_rf is within 1 dB of that at tt and ff_hot_rbcs, above it at ss_cold and
        ss_hot_rbcs (whose feed keeps less than 0.1 V, replica_feed pending), and 2.5 dB short of
        it at ff_cold, where the 1.32 V supply would allow 1.22 V. The plateau limits are not

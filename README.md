@@ -19,7 +19,7 @@ anise-downmix is a 2.45 GHz receive front end for the 2.4 GHz ISM radio of an in
 
 ## Results
 
-Figures from the whole run `signoff run signoff/anise.toml` that `.ci/run` made on a clean clone of commit aa682b5. The plateau rows there predate the plateau deck's tighter solver tolerance; with it, `signoff sim signoff/anise.toml plateau` at each corner reads plateau_slope 0.99 /V worst (ss_cold) and plateau_slope_tracking 0.44 /V worst (ff_cold). The LNA and mixer cores are drawn and extracted with capacitance only; the bias cell and IF buffer are schematic netlists from xschem (junction areas computed by the kit's sg13_lv models, estimated wire loads as cparasitic); coils have Q = 10. signoff labels every row "on the schematic" because two of the four cells are not drawn. iip3 comes from the Verilog-A model, fitted at each corner to the same circuit, and model_agreement compares the model's conversion gain with the transistors'. nf_dsb is an estimate from .noise (see the datasheet). Worst is the worst of the corners tt, ss_hot, ss_cold, ff_cold and the crossings ss_hot_rbcs and ff_hot_rbcs (slow or fast transistors with bcs passives, 1.08 V, 125 C); supply_rejection takes 8 mismatch samples at each of its four corners, and the rows named *_mismatch 8 at each of theirs. Rows from conv_gain_tt to nf_dsb are the specification's; the rest are the project's own. replica_feed is missed and on the pending list, and so is the model fit's dependence on the solver tolerance (model_fit_tolerance), on which the iip3 row's 0.28 dB margin rests.
+Figures from the whole run `signoff run signoff/anise.toml` that `.ci/run` made on a clean clone of commit c60cdf6. The LNA and mixer cores are drawn and extracted with capacitance only; the bias cell and IF buffer are schematic netlists from xschem (junction areas computed by the kit's sg13_lv models, estimated wire loads as cparasitic); coils have Q = 10. signoff labels every row "on the schematic" because two of the four cells are not drawn. iip3 comes from the Verilog-A model, fitted at each corner to the same circuit, and model_agreement compares the model's conversion gain with the transistors'. nf_dsb is an estimate from .noise (see the datasheet). Worst is the worst of the five corners tt, ss_cold, ff_cold and the crossings ss_hot_rbcs and ff_hot_rbcs (slow or fast transistors with bcs passives, 1.08 V, 125 C); ss_hot and the other crossings are recorded runs. supply_rejection takes 8 mismatch samples at each of its four corners, and the rows named *_mismatch 8 at each of theirs. Rows from conv_gain_tt to nf_dsb are the specification's; the rest are the project's own. Every missed row is on the pending list with its reason: vb_rf still follows the supply and carries its ripple (vb_rf_slope, vb_rf_ripple, rf_gate_ripple, replica_feed; design review F6), and the RF and switch margins over mismatch, now read over the supply's ripple period, fall just short at one sample each. The iip3 row holds by 0.12 dB at ff_cold, where a tenfold tighter solver tolerance moves it by 0.055 dB; at the hot corners it moves by up to 0.34 dB (model_fit_tolerance).
 
 <!-- results: written by scripts/datasheet.py from the last whole signoff run -->
 | row | limit | worst | where | status |
@@ -27,31 +27,34 @@ Figures from the whole run `signoff run signoff/anise.toml` that `.ci/run` made 
 | conv_gain_tt | at least 18 dB | 23.186 dB | tt | met on the schematic |
 | conv_gain | at least 18 dB | 20.234 dB | ff_hot_rbcs | met on the schematic |
 | s11 | at most -7 dB | -11.356 dB | ss_cold | met on the schematic |
-| nf_lna | at most 5 dB | 3.0082 dB | ss_hot | met on the schematic |
-| supply_rejection | at least 30 dB | 32.706 dB | ss_cold sample 2 | met on the schematic |
+| nf_lna | at most 5 dB | 2.9029 dB | ss_hot_rbcs | met on the schematic |
+| supply_rejection | at least 30 dB | 32.695 dB | ss_cold sample 2 | met on the schematic |
 | power | at most 24 mW | 20.985 mW | tt | met on the schematic |
 | startup_current | at least 5 mA | 10.814 mA | ss_cold | met on the schematic |
 | startup_time | at most 10 us | 4.2922 us | ss_cold | met on the schematic |
-| iip3 | at least -18 dBm | -17.722 dBm | ff_cold | met on the schematic |
-| model_agreement | at most 1 dB | 0.10106 dB | ss_cold | met on the schematic |
+| iip3 | at least -18 dBm | -17.878 dBm | ff_cold | met on the schematic |
+| model_agreement | at most 1 dB | 0.17325 dB | ss_cold | met on the schematic |
 | nf_dsb | at most 9 dB | 6.5496 dB | ss_hot_rbcs | met on the schematic (stretch) |
-| rf_vds_margin | at least 0.1 V | 0.13217 V | ss_cold | met on the schematic |
-| switch_vds | at least 0.15 V | 0.17991 V | ff_hot_rbcs | met on the schematic |
-| bleeder_vsd | at least 0.25 V | 0.34033 V | ff_hot_rbcs | met on the schematic |
-| switch_share | at most 0.25 | 0.12453 | ss_cold | met on the schematic |
-| lna_cascode_vds | at least 0.3 V | 0.44248 V | ff_hot_rbcs | met on the schematic |
-| lna_input_vds | at least 0.25 V | 0.31559 V | ss_hot_rbcs | met on the schematic |
-| follower_low | at least 0.3 V | 0.31946 V | ss_hot_rbcs | met on the schematic |
-| follower_high | at most 0.45 V | 0.40595 V | tt | met on the schematic |
-| replica_feed | at least 0.1 V | 0.054087 V | ss_cold | missed on the schematic |
-| rf_vds_margin_mismatch | at least 0.1 V | 0.1033 V | ss_cold sample 2 | met on the schematic |
-| switch_vds_mismatch | at least 0.15 V | 0.15155 V | tt sample 2 | met on the schematic |
-| follower_low_mismatch | at least 0.3 V | 0.30681 V | ss_cold sample 5 | met on the schematic |
-| switch_gate_stress | at most 1.65 V | 1.5862 V | ff_cold | met on the schematic |
+| rf_vds_margin | at least 0.1 V | 0.12261 V | ss_cold | met on the schematic |
+| switch_vds | at least 0.15 V | 0.17159 V | ff_hot_rbcs | met on the schematic |
+| bleeder_vsd | at least 0.25 V | 0.33139 V | ff_hot_rbcs | met on the schematic |
+| switch_share | at most 0.25 | 0.12658 | ss_cold | met on the schematic |
+| lna_cascode_vds | at least 0.3 V | 0.44189 V | ff_hot_rbcs | met on the schematic |
+| lna_input_vds | at least 0.25 V | 0.30084 V | ss_hot_rbcs | met on the schematic |
+| follower_low | at least 0.3 V | 0.32239 V | ss_hot_rbcs | met on the schematic |
+| follower_high | at most 0.45 V | 0.41552 V | tt | met on the schematic |
+| replica_feed | at least 0.1 V | 0.047113 V | ss_cold | missed on the schematic |
+| vb_rf_ripple | at most 1 mV | 14.169 mV | ss_hot_rbcs | missed on the schematic |
+| rf_gate_ripple | at most 6 mV | 13.421 mV | ss_hot_rbcs | missed on the schematic |
+| vb_rf_slope | at most 0.05 V/V | 0.79308 V/V | ss_hot_rbcs | missed on the schematic |
+| rf_vds_margin_mismatch | at least 0.1 V | 0.094762 V | ss_cold sample 2 | missed on the schematic |
+| switch_vds_mismatch | at least 0.15 V | 0.14618 V | tt sample 2 | missed on the schematic |
+| follower_low_mismatch | at least 0.3 V | 0.31435 V | ss_hot_rbcs sample 5 | met on the schematic |
+| switch_gate_stress | at most 1.65 V | 1.6008 V | ff_cold | met on the schematic |
 | conv_gain_mismatch | at least 18 dB | 19.994 dB | ss_hot_rbcs sample 4 | met on the schematic |
-| plateau_gm | at least 0.9 | 0.91816 | ss_cold | met on the schematic |
-| plateau_slope | -0.5 to 1.1 /V | 1.0113 /V | ss_cold | met on the schematic |
-| plateau_slope_tracking | -0.5 to 0.5 /V | 0.41989 /V | ff_cold | met on the schematic |
+| plateau_gm | at least 0.9 | 0.91811 | ss_cold | met on the schematic |
+| plateau_slope | -0.5 to 1.1 /V | 0.99002 /V | ss_cold | met on the schematic |
+| plateau_slope_tracking | -0.5 to 0.5 /V | 0.44102 /V | ff_cold | met on the schematic |
 <!-- end of results -->
 
 The datasheet (doc/datasheet.md) gives the electrical characteristics over the corners, the model's intercept beside the transistor two-tone record, and the main curves.

@@ -35,12 +35,12 @@ In the column "from", "extracted core" means the whole front end with the LNA an
 | parameter | row | min | typ | max | unit | limit | from | run |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | conversion gain | conv_gain | 20.23 | 23.19 | 24.27 | dB | at least 18 | extracted core | sign-off |
-| S11, 2.25 to 2.65 GHz | s11 | -12.43 | -11.85 | -11.36 | dB | at most -7 | extracted core | sign-off |
-| LNA noise figure at 2.45 GHz | nf_lna | 1.852 | 2.339 | 3.008 | dB | at most 5 | extracted core | sign-off |
+| S11, 2.25 to 2.65 GHz | s11 | -12.35 | -11.85 | -11.36 | dB | at most -7 | extracted core | sign-off |
+| LNA noise figure at 2.45 GHz | nf_lna | 1.852 | 2.339 | 2.903 | dB | at most 5 | extracted core | sign-off |
 | chain DSB noise figure (estimate) | nf_dsb | 3.685 | 4.814 | 6.55 | dB | at most 9 (stretch) | estimate | sign-off |
-| IIP3, tones at 2.460 and 2.461 GHz | iip3 | -17.72 | -14.49 | -14.49 | dBm | at least -18 | model | sign-off |
-| model against transistors, gain | model_agreement | 0.001936 | 0.07381 | 0.1011 | dB | at most 1 | model and extracted core | sign-off |
-| rejection of 20 mV supply ripple at 10 MHz | supply_rejection | 32.71 | - | 42.92 | dB | at least 30 | extracted core | sign-off |
+| IIP3, tones at 2.460 and 2.461 GHz | iip3 | -17.88 | -15.25 | -15.25 | dBm | at least -18 | model | sign-off |
+| model against transistors, gain | model_agreement | 0.06058 | 0.1438 | 0.1733 | dB | at most 1 | model and extracted core | sign-off |
+| rejection of 20 mV supply ripple at 10 MHz | supply_rejection | 32.7 | - | 48.74 | dB | at least 30 | extracted core | sign-off |
 | supply power | power | - | 20.99 | - | mW | at most 24 | extracted core | sign-off |
 | supply current after start-up | startup_current | 10.81 | 17.25 | 19.09 | mA | at least 5 | extracted core | sign-off |
 | start-up time | startup_time | 2.953 | 3.861 | 4.292 | us | at most 10 | extracted core | sign-off |
@@ -55,19 +55,18 @@ The model is fitted to the blocks at each corner and then run as a chain with tw
 <!-- intercepts: written by scripts/datasheet.py from the last whole signoff run and the two-tone record -->
 | corner | model IIP3 (dBm) | record at -50 dBm | record at -44 dBm | model less record (dB) | LNA at the pins (dBm) | mixer at the pins (dBm) | cascade (dBm) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | -14.49 | -14.64 | -14.49 | +0.15 | -4.2 | -14.7 | -14.55 |
-| ss_hot | -17.05 | -16.86 | -16.88 | -0.17 | -3.5 | -17.4 | -17.01 |
-| ss_cold | -14.69 | -14.47 | -14.46 | -0.22 | -4.8 | -15.0 | -14.77 |
-| ff_cold | -17.72 | -17.19 | -17.23 | -0.50 | -6.2 | -17.8 | -17.61 |
-| ss_hot_rbcs | -15.34 | -14.99 | -15.19 | -0.15 | -2.6 | -15.4 | -15.07 |
-| ff_hot_rbcs | -16.97 | -16.87 | -16.93 | -0.04 | 2.9 | -17.2 | -16.83 |
+| tt | -15.25 | -14.64 | -14.49 | -0.61 | -3.8 | -15.5 | -15.23 |
+| ss_cold | -15.61 | -14.47 | -14.46 | -1.14 | -5.6 | -15.9 | -15.61 |
+| ff_cold | -17.88 | -17.19 | -17.23 | -0.65 | -5.6 | -18.1 | -17.77 |
+| ss_hot_rbcs | -15.50 | -14.99 | -15.19 | -0.31 | -2.8 | -15.8 | -15.44 |
+| ff_hot_rbcs | -17.50 | -16.87 | -16.93 | -0.57 | 1.3 | -17.8 | -17.32 |
 <!-- end of intercepts -->
 
-The model lies within 0.5 dB of the transistor record at every corner, below it at five of the six. The mixer's fit is not yet converged in the solver's tolerance: at ss_cold a tenfold tighter tolerance lowered the model's intercept by about 0.7 dB (design failure notes), which is more than the 0.28 dB margin at ff_cold, so the iip3 verdict stays open on the pending list (model_fit_tolerance) until that study is done. It adds the LNA's and the mixer's third-order products in phase, while in the fits each block's product lies 10 to 40 degrees from opposing its tones (the cosines in the model bench's log), so the transistors' products partly miss each other. The LNA's product at ff_hot_rbcs lies 67 degrees off, and the bench takes a term that far from either sign as compressive, but it is 20 dB weaker than the mixer's there. The lowest figure is at ff_cold, 0.28 dB inside the limit, where the RF pair's gm curve bends most sharply at vb_rf (d2gm/dVgs2 over gm of -8.2 /V^2 against -4.7 /V^2 at tt, plateau bench of the same run) and the chain's gain is highest.
+With every deck at its present tolerance (the LNA and mixer fits at reltol 1e-6, the model's decks at 1e-8), the model lies 0.3 to 1.1 dB under the transistor record, which was made at reltol 1e-4. The review's transistor two-tone at ff_cold read 0.35 to 0.6 dB lower again at reltol 1e-5, so part of the gap is the record's own tolerance; at ss_cold it is largest (1.14 dB). A tenfold tighter tolerance moves the model's intercept by 0.055 dB at ff_cold, where the row binds, and by 0.2 to 0.34 dB at the hot corners, so that item stays on the pending list (model_fit_tolerance, recorded runs). It adds the LNA's and the mixer's third-order products in phase, while in the fits the LNA's product lies 27 to 65 degrees and the mixer's 33 to 38 degrees from opposing its tones (the cosines in the model bench's log of the same run), so the transistors' products partly miss each other. The LNA's product at ff_hot_rbcs lies 87 degrees off, and the bench takes a term that far from either sign as compressive, but the LNA's intercept at the pins lies 19 dB above the mixer's there. The lowest figure is at ff_cold, 0.12 dB inside the limit, where the RF pair's gm curve bends most sharply at vb_rf (d2gm/dVgs2 over gm of -6.1 /V^2 against -4.7 /V^2 at tt, plateau bench of the same run) and the chain's gain is highest.
 
 ![Conversion gain and IM3 against input power, model and transistors](twotone.png)
 
-doc/twotone.png is drawn by scripts/plots.py. The lines sweep the model from -60 to -20 dBm a tone with each corner's fitted parameters, and the dots are the transistor record. Above about -35 dBm a tone the two tones' peaks pass the switch current and the gain falls off steeply.
+doc/twotone.png is drawn by scripts/plots.py. The picture is still the one drawn from the run of commit aa682b5, with the model's fits at their former tolerance (reltol 1e-4): it was not redrawn for this run, whose model reads 0.3 to 1.1 dB lower (table above), because the sweep at the model decks' present tolerance ran past the 20 min given to it. The lines sweep the model from -60 to -20 dBm a tone with each corner's fitted parameters, and the dots are the transistor record. Above about -35 dBm a tone the two tones' peaks pass the switch current and the gain falls off steeply.
 
 ## How the model is fitted
 
@@ -89,7 +88,7 @@ ngspice has no periodic noise analysis, so the double-sideband noise figure of t
 
 ![gm and own intercept of the degenerated RF device against Vgs at every corner, vb_rf marked](plateau.png)
 
-The plateau bench sweeps a copy of the RF device with its coil against the schematic bias cell (left), and `make rfpair` drives the same device with two tones at every gate bias (right); the dots mark vb_rf. The device's own intercept rises with its gate bias at every corner, with no best point inside the range, so vb_rf would best sit as high as its driver allows (vdd less 0.1 V). At the 1.08 V corners vb_rf is already above that reach, and at ff_cold it is 2.5 dB short of it (recorded runs).
+The plateau bench sweeps a copy of the RF device with its coil against the schematic bias cell (left), and `make rfpair` drives the same device with two tones at every gate bias (right); the dots mark vb_rf. Above about 0.85 V the device's own intercept rises with its gate bias at every corner, with no maximum inside the range, so vb_rf would best sit as high as its driver allows (vdd less 0.1 V). At the 1.08 V corners vb_rf is already above that reach, and at ff_cold it is 2.5 dB short of it (recorded runs).
 
 ![S11 against 100 ohm from 2.25 to 2.65 GHz at every corner](s11.png)
 

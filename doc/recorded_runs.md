@@ -119,7 +119,7 @@ At these rates the whole run needs about 200 CPU minutes, or 25 minutes on 8 cor
 
 `make rfpair` (schematic device and an ideal coil); vb_rf from the biascell bench at each corner. ss_hot reads as ss_hot_rbcs, because the deck holds no kit resistor or capacitor.
 
-The intercept rises with the gate bias at every corner, by about 1.5 dB per 0.1 V at the cold corners and 2 to 3 dB per 0.1 V hot, and has no interior best point over 0.70 to 1.30 V: the RF device's own third-order term keeps falling as it moves into strong inversion. The best bias is therefore as high as the driver of vb_rf allows. Today's vb_rf is within 1 dB of that at tt and ff_hot_rbcs, above it at ss_cold and ss_hot_rbcs, where its feed keeps less than 0.1 V (replica_feed, pending), and 2.5 dB short at ff_cold. The datasheet's plateau plot shows the sweep beside the gm plateau.
+Above about 0.85 V the intercept rises with the gate bias at every corner, by about 1.5 dB per 0.1 V at the cold corners and 2 to 3 dB per 0.1 V hot, and it has no interior maximum over 0.70 to 1.30 V: the RF device's own third-order term keeps falling as it moves into strong inversion. The best bias is therefore as high as the driver of vb_rf allows. Today's vb_rf is within 1 dB of that at tt and ff_hot_rbcs, above it at ss_cold and ss_hot_rbcs, where its feed keeps less than 0.1 V (replica_feed, pending), and 2.5 dB short at ff_cold. The datasheet's plateau plot shows the sweep beside the gm plateau.
 
 ## Crossings outside CI, drawn cores
 
