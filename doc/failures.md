@@ -132,3 +132,7 @@ A level that holds ff_cold's intercept needs vb_rf near 1.08 V at tt, so a cap a
 ## A stiff vb_rf costs supply rejection at ss_cold
 
 The old generator puts 10.5 mV (tt) and 13.7 mV (ss_cold) of the 20 mV supply ripple on vb_rf, and 10.6 and 13.0 mV on the RF gates. 68 pF on vb_rf (eight 75 um cap_cmim) takes them to 1.01 and 1.51 mV on vb_rf and 3.93 and 4.54 mV on the gates (psrr bench, no mismatch, LNA and mixer extracted), but the supply rejection at ss_cold falls from 34.59 to 30.59 dB and rf_vds_margin from 0.123 to 0.109 V. The common-mode ripple on the gates was cancelling part of what the drawn mixer's unequal p and n routes turn into IF ripple (design review R3 and F7). A stiff vb_rf, from a capacitor or from the loop, must therefore land with the mirrored mixer. The sampled rows were not run with the capacitor.
+
+## Margins over mismatch fall short over the ripple period
+
+Reading the headroom figures over one period of the psrr bench's supply ripple, in place of the former headroom bench's steady supply, took two sampled margins under their rows in the whole run of c60cdf6: the RF pair keeps 0.0948 V over Vdsat at ss_cold sample 2 (0.1033 V at a steady supply) and the switching quad 0.146 V at tt sample 2 (0.152 V). The supply's trough and the 10 to 13 mV of ripple that vb_rf passes to the RF gates both come off these margins. Both rows are pending. The fix is a stiff vb_rf (design review F6) together with the mixer's next step, which sets the switch current and load drop again.
