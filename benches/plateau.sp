@@ -16,7 +16,8 @@
 VDD vdd 0 {vdd}
 XBIAS vdd 0 vb_lna vb_cas vb_rf vb_lo vb_bleed vb_sf vb_sink bias
 
-* a copy of the mixer's RF device and its coil, drain at the common node's level
+* a copy of the mixer's RF device and its coil, drain held at 0.45 V, under the
+* switch common node's level (design review F9)
 VGATE gate 0 0.9
 VDRAIN drain 0 0.45
 XMRF drain gate source 0 sg13_lv_nmos w=20u l=0.13u ng=12

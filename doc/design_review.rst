@@ -218,7 +218,9 @@ that is still open is on ``signoff/pending``.
        ss_hot_rbcs (whose feed keeps less than 0.1 V, replica_feed pending), and 2.5 dB short of
        it at ff_cold, where the 1.32 V supply would allow 1.22 V. The plateau limits are not
        re-derived, because the generator that would move vb_rf there did not land (F6).
-     - make rfpair (recorded runs, and the datasheet's plateau plot); plateau rows
+     - make rfpair (recorded runs, and the datasheet's plateau plot); plateau rows, read with the
+       copy's drain held at 0.45 V, under the switch common node's level, where the gm curve is
+       flatter than in the circuit
    * - P1
      - A loop driver still has vdd - vb_rf across it.
      - high

@@ -57,18 +57,20 @@ Figures from the whole run `signoff run signoff/anise.toml` that `.ci/run` made 
 | plateau_slope_tracking | -0.5 to 0.5 /V | 0.44102 /V | ff_cold | met on the schematic |
 <!-- end of results -->
 
+The plateau rows are read on a copy of the RF device whose drain the plateau bench holds at 0.45 V, under the switch common node's level, where its gm curve is flatter than in the circuit (design review F9).
+
 The datasheet (doc/datasheet.md) gives the electrical characteristics over the corners, the model's intercept beside the transistor two-tone record, and the main curves.
 
 ## Changes from the reference design
 
-The reference is the design report "Analog front end (LNA and mixer) for a wireless receiver". This design keeps its architecture (inductively degenerated cascode LNA into an inductively degenerated double-balanced active mixer with its RF pair on the gm plateau) and changes the rest:
+The reference is the design report "Analog front end (LNA and mixer) for a wireless receiver". This design keeps its architecture (inductively degenerated cascode LNA into an inductively degenerated double-balanced active mixer with its RF pair biased toward the gm plateau) and changes the rest:
 
 - **1.2 V headroom.** The sg13_lv devices run from 1.08 to 1.32 V, so every stack fits 1.08 V at the slow corners: the LNA's cascode gate sits 0.15 V under vdd (rppd drop) so that M1 and the cascode share what the 90 ohm load leaves; the mixer has no tail device (the RF sources return to ground through Lm), its switch common node hangs from vb_lo, which sits about 95 mV under vdd, and the switches are 40 um wide for a low Vgs; the IF followers are AC-coupled so their gates sit at vb_sf whatever the mixer's output level. The psrr bench measures each stack's margins over whole LO periods at every corner, across one period of its supply ripple.
 - **cap_cmim in place of MOS capacitors.** The reference used four PMOS capacitors of about 400 pF each (its section 1, specifications table). Here every coupling, DC-block and decoupling capacitor is the kit's MIM capacitor, which is linear and has no gate leakage or bias dependence, and the largest is 5 pF.
-- **Self-biased generator in place of a fixed LO rail.** The reference attaches its LO node to a 1 V supply (its section 4.3.1, designing the double-balanced mixer). Here a weak-inversion beta multiplier (current n*Vt*ln(8)/R) with a start-up device sets every line. vb_rf comes from I*R2 + (1 + RA/RB)*Vgs of an RF-type device, which depends on resistor ratios only, so the RF pair stays on its plateau when resistors and transistors move apart (the crossings ss_hot_rbcs and ff_hot_rbcs). It sits about 0.07 V under the gm peak where the supply allows (tt, ff_cold, ff_hot_rbcs) and as close as 1.08 V allows at the slow corners. Its PMOS feed works near triode, so vb_rf still follows vdd (0.17 to 0.79 V/V, biascell bench); a loop that holds it is open (design review F6), because the level that keeps the intercept at ff_cold leaves the 1.08 V corners no room for a driver.
+- **Self-biased generator in place of a fixed LO rail.** The reference attaches its LO node to a 1 V supply (its section 4.3.1, designing the double-balanced mixer). Here a weak-inversion beta multiplier (current n*Vt*ln(8)/R) with a start-up device sets every line. vb_rf comes from I*R2 + (1 + RA/RB)*Vgs of an RF-type device, which depends on resistor ratios only. vb_rf sits under the gm peak at every corner, the crossings ss_hot_rbcs and ff_hot_rbcs among them, on the rising side of the RF device's gm curve at the common node's level (design review F9). Its PMOS feed works near triode, so vb_rf still follows vdd (0.17 to 0.79 V/V, biascell bench); a loop that holds it is open (design review F6), because the level that keeps the intercept at ff_cold leaves the 1.08 V corners no room for a driver.
 - **Resistive LNA load.** A 90 ohm rppd load instead of the reference's spiral-inductor loads, which gave 32.9 dB of peak gain and an IIP3 of -28 dBm (its section 1, specifications table): the match fixes the LNA's transconductance, so a tuned load gives more gain than the mixer's linearity can take. The resistive load gives about 16 dB, flat over band and corners, with no coil.
 - **Bleeders.** PMOS bleeders supply most of each RF device's current at the switch common node, so the mixer gain comes from I_RF * R_L with 770 ohm loads and only about 0.45 mA a pair in the switches. A bleeder replica and an RF copy share one drain node held at the common node's level, and their width ratio sets the bleeders at about 90.6% of the RF current, so the switch current follows the RF current at every corner and with it the mixer's intercept.
-- **AC-coupled followers.** The IF buffer is a pair of NMOS followers in isolated p-wells (body tied to source), coupled through 5 pF and 10 kohm, whose gates sit at vb_sf from a follower replica over rhigh; each output rests near 0.35 V with a 0.6 mA sink under it.
+- **AC-coupled followers.** The IF buffer is a pair of NMOS followers in isolated p-wells (body tied to source), coupled through 5 pF and 10 kohm, whose gates sit at vb_sf from a follower replica over rhigh; each output rests at vb_sf less a follower's Vgs, 0.32 to 0.42 V over the corners (follower_low and follower_high above), with a 0.6 mA sink under it.
 
 ## Building and checking
 
@@ -81,7 +83,7 @@ Tools the project needs: ngspice 45, OpenVAF for the Verilog-A model, xschem wit
 - `make check` runs the tests (`python3 -m pytest tests`), the rule script below, and `signoff run` on every configuration in `signoff/` (the whole front end, and the LNA and mixer cores alone), printing each run's wall time, then prints `signoff/pending`.
 - `make rules` measures LU.b and the wide-metal spacing rules (M1.e and M1.f, Mn.e and Mn.f on Metal2 to Metal5, TM2.bR) on the drawn LNA and mixer (build/layout/lna.gds and build/layout/mixer.gds) with our own script, `layout/rules.py`, which prints every violation with its place in um and exits non-zero on a violation or on a file it cannot read. This is the specification's own measurement of two rules, separate from the kit's DRC that signoff runs.
 - `make figures` redraws the datasheet's pictures: the schematics (`xschem/render.py`), the drawn cores (`layout/render.py`) and, through `make plots`, the curves (`scripts/plots.py`, from the last whole run and the two-tone record). `make datasheet` (`scripts/datasheet.py`) rewrites the generated tables of `doc/datasheet.md` and the table above from the same runs.
-- Each deck in `benches/` carries the kit's typical-corner `.lib` lines, `.param vdd=1.2` and the cell netlists, so it runs by hand from a folder that holds the kit's `.spiceinit` (`PDK=ihp-sg13g2 ngspice -b ../benches/plateau.sp`), at ngspice's default 27 C. signoff puts its own corner's libraries, supply and temperature in place and drops the deck's copies of the cells it supplies. A deck carries no `.temp`, because signoff refuses a deck that sets its own temperature.
+- Each deck in `benches/` carries the kit's typical-corner `.lib` lines, `.param vdd=1.2` and the cell netlists, so it runs by hand from a folder that holds the kit's `.spiceinit` (`PDK=ihp-sg13g2 ngspice -b ../benches/plateau.sp`), at ngspice's default 27 C. signoff puts its own corner's libraries, supply and temperature in place and drops the deck's copies of the cells it supplies. A deck carries no `.temp`, because signoff refuses a deck that sets its own temperature. At ff_cold a plain .op of the whole front end can converge to a non-physical solution; the datasheet's operating conditions say how to reach the physical one.
 
 `.ci/run` installs what these use and calls `make check`.
 

@@ -25,6 +25,8 @@ The coils are lumped models with a Q of 10 at 2.45 GHz: 8.7 nH at each RF pin, 0
 | LO amplitude, a side, from 50 ohm | | 400 | | mV peak |
 | IF frequency | | 10 | | MHz |
 
+At the fast cold corner a plain .op of the whole front end can converge to a non-physical solution of the kit's models, with vb_sf and the follower replica's source near -5 V and the supply current reversed, and every .ac or .noise figure taken from that point is wrong. Take the operating point from a supply ramp from 0 V, or set a .nodeset of vb_sf to its level from such a run.
+
 ## Electrical characteristics
 
 Minimum, typical and maximum are taken over the five corners of the sign-off run: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives), ff_cold (1.32 V, -40 C, bcs passives), and the crossings ss_hot_rbcs and ff_hot_rbcs (slow or fast transistors with bcs passives, 1.08 V, 125 C). ss_hot (slow transistors with wcs passives, 1.08 V, 125 C) runs outside CI with the other crossings (recorded runs). Typical is tt. Supply rejection includes 8 mismatch samples at each of its four corners. Powers are available from the 100 ohm source, and the conversion gain is the differential IF over the differential RF at the input pins.
